@@ -1,0 +1,233 @@
+`timescale 1ps/1ps
+// bisect_ctl: bench-side controller of the residual bench, run by ngspice's d_cosim (Icarus).
+//
+// It owns the bench's time line: it drives the slicer clock, the trim code and the rounding
+// cell, and a 16-bit input DAC (vin = (n - 2^15) * LSB in the deck), and reads dout through an
+// adc_bridge. All its outputs reach the circuit through the same d_cosim delay, so the times
+// below hold between them; dout comes back without that delay (T_SAMP allows for it).
+//
+// Clock: pulses of the 1.25 GHz waveform (T_HIGH high, 30 ps edges in the deck), given only
+// where a decision is wanted; between them clk stays low (the latch precharged, the output
+// latch holding its bit) while the input settles. The preamplifier's step response has a slow
+// tail (about 3 % of a step left after 550 ps, 0.17 % after 1350 ps at tt), so an input is
+// applied T_SET before the edge that decides on it.
+//
+// A decision at input v with the stored bit preset to p:
+//   if the last decision read was p, v is applied at once and its edge follows T_SET later;
+//   else a preset edge first: input P = hi + PRESET_MARGIN (p = 1) or lo - PRESET_MARGIN (p = 0)
+//   from the current bracket [lo, hi], decisive for p, applied T_PSET before the preset edge;
+//   v is applied T_IN after that edge (its evaluation has resolved) and the preset decision,
+//   read T_SAMP after its edge, must equal p.
+// Each decision is read T_SAMP after its edge; a dout that is not 0 or 1 then ends the run.
+//
+// A bisection first checks that its bracket ends (+/-BRACKET) decide 0 (low end) and 1 (high
+// end); then, where a guess is given, that center -/+ GUESS decide 0 and 1, and if so halves
+// from there, else from the whole bracket, down to RES counts.
+//
+// Phase 1: eight bisections of the trip point (vin = -Vos) with preset P1_PRESET: codes 32, 0,
+// 33, 34, 36, 40, 48 at half = 0, and 32 at half = 1, the last six with guesses from the mean
+// step (trip0 - trip32)/32. The results go to
+// residual_results.txt; then req rises and the bench (ngspice stopped by req) runs the picker,
+// which writes "code half" to residual_code.txt. PICK_WAIT later the controller reads it and,
+// phase 2, bisects at that code twice, guessing the trip point at 0 +/- GUESS: with preset 0
+// and with preset 1; then fin rises.
+// Any failure writes "error ..." to the results file and raises err (and req, to stop ngspice).
+//
+// Port order is fixed: d_cosim maps the nodes by position; a vector's first node is its MSB.
+
+module bisect_ctl (
+    input  wire        dout,
+    output reg         clk,
+    output reg  [5:0]  trim,    // t5 .. t0, offset binary, 32 = mid
+    output reg         half,
+    output reg  [15:0] n,       // input DAC code
+    output reg         req,     // phase 1 results written: run the picker
+    output reg         err,     // the run failed: see residual_results.txt
+    output reg         fin      // all bisections done
+);
+    parameter integer T_HIGH        = 400;    // ps: clock high phase of 1.25 GHz
+    parameter integer T_IN          = 250;    // ps after a preset edge: measured input applied
+    parameter integer T_SET         = 1750;   // ps from an input change to the edge deciding it
+    parameter integer T_PSET        = 800;    // ps from the preset input to the preset edge
+    parameter integer T_CODE        = 3000;   // ps from a code change to the first preset edge
+    parameter integer T_SAMP        = 1150;   // ps after an edge: its decision read
+    parameter integer WARMUP        = 4;      // clock pulses at 1.25 GHz before the first code
+    parameter integer BRACKET       = 16384;  // DAC counts a side: +/-102.4 mV at 6.25 uV
+    parameter integer HALVINGS      = 13;     // 2*BRACKET/2^13 = 4 counts = 25 uV interval
+    parameter integer PRESET_MARGIN = 3200;   // counts past the bracket end: 20 mV, beyond the
+                                              // band where a slow latch keeps its bit
+    parameter integer GUESS         = 512;    // counts, RES * 2^m: half-width of a guess, 3.2 mV
+    parameter integer P1_PRESET     = 0;      // stored bit before every phase-1 decision
+    parameter integer PICK_WAIT     = 2000;   // ps from req to reading the picked code
+
+    localparam integer MID = 32768;           // n at vin = 0
+    localparam integer T_CLK = 2 * T_HIGH;
+    localparam integer RES   = 2 * BRACKET >>> HALVINGS;   // final bracket, counts
+
+    integer fd, fdc, nread, pcode, phalf, k;
+    integer trip32, trip0, tripk;             // trip points found, counts
+    integer last;                             // last decision read, or 2 when unknown
+    integer npre, ndec;                       // preset and measured edges given
+
+    // ---- failure: report, raise err and req, stop the sequence
+    task fail(input [8*48:1] what);
+        begin
+            $display("bisect_ctl: error: %0s at %0t ps", what, $time);
+            if (fd != 0) begin
+                $fdisplay(fd, "error %0s at %0t ps", what, $time);
+                $fflush(fd);
+            end
+            err = 1'b1;
+            req <= #(T_HIGH) 1'b1;        // err is high when ngspice stops on req
+            disable main;
+        end
+    endtask
+
+    task at(input integer t);
+        begin
+            if (t < $time) fail("schedule runs backwards");
+            #(t - $time);
+        end
+    endtask
+
+    // a rising clock edge at t, falling T_HIGH later
+    task edge_at(input integer t);
+        begin
+            at(t);
+            clk = 1'b1;
+            clk <= #(T_HIGH) 1'b0;
+        end
+    endtask
+
+    task set_vin(input integer v);
+        begin
+            if (v + MID < 0 || v + MID > 65535) fail("input DAC out of range");
+            n = v + MID;
+        end
+    endtask
+
+    // ---- one decision at input v with the stored bit preset to p; [lo, hi] is the bracket;
+    // tpset is the settling time of the preset input; pfail says what a failed preset means.
+    // Entry: nothing pending.
+    task decide(input integer v, input integer p, input integer lo, input integer hi,
+                input integer tpset, input [8*48:1] pfail, output reg d);
+        integer tp, tm;
+        begin
+            if (last != p) begin
+                set_vin(p ? hi + PRESET_MARGIN : lo - PRESET_MARGIN);
+                tp = $time + tpset;
+                edge_at(tp);
+                npre = npre + 1;
+                at(tp + T_IN);
+                set_vin(v);
+                at(tp + T_SAMP);
+                if (dout !== 1'b0 && dout !== 1'b1) fail("unknown dout after a preset edge");
+                if (dout !== p[0]) fail(pfail);
+                tm = tp + T_IN + T_SET;
+            end else begin
+                set_vin(v);
+                tm = $time + T_SET;
+            end
+            edge_at(tm);
+            ndec = ndec + 1;
+            at(tm + T_SAMP);
+            d = dout;
+            if (d !== 1'b0 && d !== 1'b1) fail("unknown dout");
+            last = d;
+        end
+    endtask
+
+    // ---- one bisection of the trip point at code c, rounding cell h, preset p. After the
+    // bracket ends, if hw > 0, two guesses: center - hw must decide 0 and center + hw 1; if
+    // they do, the halving starts from that narrow bracket (fewer and smaller input steps),
+    // else from the whole one. center is moved onto the RES grid and hw is RES * 2^m, so the
+    // bracket always halves down to RES exactly.
+    task bisect(input [8*8:1] name, input integer c, input integer h, input integer p,
+                input integer center, input integer hw, output integer trip);
+        integer lo, hi, mid, j, cg;
+        reg d, d2;
+        begin
+            trim = c[5:0];
+            half = h[0];
+            last = 2;                     // the code moved: preset before the first decision
+            lo = -BRACKET;
+            hi = BRACKET;
+            // a preset input lies beyond a bracket end: if it fails, so does that end
+            decide(lo, p, lo, hi, T_CODE,
+                   p ? "bracket high end decides 0 (preset)" : "bracket low end decides 1 (preset)", d);
+            if (d !== 1'b0) fail("bracket low end decides 1");
+            decide(hi, p, lo, hi, T_PSET,
+                   p ? "bracket high end decides 0 (preset)" : "bracket low end decides 1 (preset)", d);
+            if (d !== 1'b1) fail("bracket high end decides 0");
+            cg = center - (((center % RES) + RES) % RES);
+            if (hw > 0 && cg - hw > lo && cg + hw < hi) begin
+                decide(cg - hw, p, lo, hi, T_PSET, "preset edge did not set the stored bit", d);
+                decide(cg + hw, p, lo, hi, T_PSET, "preset edge did not set the stored bit", d2);
+                if (d === 1'b0 && d2 === 1'b1) begin
+                    lo = cg - hw;
+                    hi = cg + hw;
+                end
+            end
+            for (j = 0; j < HALVINGS && hi - lo > RES; j = j + 1) begin
+                mid = (lo + hi) >>> 1;
+                decide(mid, p, lo, hi, T_PSET, "preset edge did not set the stored bit", d);
+                if (d) hi = mid;
+                else   lo = mid;
+            end
+            if (hi - lo != RES) fail("bisection did not close");
+            trip = (lo + hi) >>> 1;
+            $fdisplay(fd, "bisect %0s code %0d half %0d preset %0d lo %0d hi %0d",
+                      name, c, h, p, lo, hi);
+            $fflush(fd);
+        end
+    endtask
+
+    initial begin : main
+        clk  = 1'b0;
+        trim = 6'd32;
+        half = 1'b0;
+        n    = MID;
+        req  = 1'b0;
+        err  = 1'b0;
+        fin  = 1'b0;
+        npre = 0;
+        ndec = 0;
+        fd   = $fopen("residual_results.txt", "w");
+        if (fd == 0) fail("cannot write residual_results.txt");
+        $fdisplay(fd, "start T_SET %0d T_PSET %0d T_SAMP %0d BRACKET %0d HALVINGS %0d",
+                  T_SET, T_PSET, T_SAMP, BRACKET, HALVINGS);
+        for (k = 0; k < WARMUP; k = k + 1) edge_at(T_CLK / 2 + k * T_CLK);
+        at(T_CLK / 2 + WARMUP * T_CLK);
+
+        // phase 1: offset at 32, bit weights, rounding cell; the weights' guesses come from
+        // the mean step (trip0 - trip32)/32
+        bisect("vos32",  32, 0, P1_PRESET, 0, 0, trip32);
+        bisect("vos0",    0, 0, P1_PRESET, 0, 0, trip0);
+        for (k = 0; k < 5; k = k + 1)
+            bisect(k == 0 ? "vos33" : k == 1 ? "vos34" : k == 2 ? "vos36" : k == 3 ? "vos40"
+                   : "vos48", 32 + (1 << k), 0, P1_PRESET,
+                   trip32 - ((trip0 - trip32) <<< k) / 32, GUESS, tripk);
+        bisect("vos32h", 32, 1, P1_PRESET, trip32 - (trip0 - trip32) / 64, GUESS, tripk);
+        $fdisplay(fd, "phase1 done at %0t ps", $time);
+        $fflush(fd);
+
+        // the picker runs while ngspice is stopped on req
+        req = 1'b1;
+        #(PICK_WAIT);
+        fdc = $fopen("residual_code.txt", "r");
+        if (fdc == 0) fail("no picked code (residual_code.txt)");
+        nread = $fscanf(fdc, "%d %d", pcode, phalf);
+        $fclose(fdc);
+        if (nread != 2) fail("garbled picked code");
+        if (pcode < 0 || pcode > 63 || phalf < 0 || phalf > 1) fail("picked code out of range");
+        req = 1'b0;
+
+        // phase 2: residual at the picked code, stored bit preset to 0, then to 1
+        bisect("res_p0", pcode, phalf, 0, 0, GUESS, tripk);
+        bisect("res_p1", pcode, phalf, 1, 0, GUESS, tripk);
+        $fdisplay(fd, "done at %0t ps, %0d measured and %0d preset edges", $time, ndec, npre);
+        $fflush(fd);
+        fin = 1'b1;
+    end
+
+endmodule

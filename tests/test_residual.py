@@ -1,0 +1,240 @@
+"""Tests of the residual bench (benches/residual/run.py, bisect_ctl.v, residual.sp.in).
+
+End-to-end runs use the behavioural stand-in tests/cases/residual_standin.spice in place of
+slicer_analog (about a second each) and the real picker (cal_ctrl in Icarus). The stand-in's
+Vos(c, h) = vos0 + sum_k w_k b_k + a45 b4 b5 + wh h + (m1 if dout else m0), in mV:
+    w = 1.02 2.11 4.05 8.3 16.4 32.9, wh = 0.55, vos0 = Vos(32,0) - 32.9.
+The bench measures w4 from code 32, where b5 = 1, so it reads 16.4 + a45; w5 = 32.9.
+Phase 1 presets the stored bit to 0, so its offsets carry m0. Worked by hand (the search keeps
+a bit while offset32 + sum w_k (b_k(c) - b_k(32)) <= 0, with the measured weights):
+
+case pos: Vos(32,0) = +4.30, a45 = 0.6 (w4 read 17.0), no memory.
+    32: 4.30 > 0 clear b5; 16: 4.30 - 32.9 + 17.0 = -11.6 keep; 24: -3.3 keep;
+    28: +0.75 clear; 26: -1.19 keep; 27: -0.17 keep                         -> code 27
+    at 27 the b4 b5 term is gone: Vos(27,1) = -28.6 + 1.02 + 2.11 + 8.3 + 16.4 + 0.55 = -0.22
+    (the linear prediction would be -0.17 + 0.55 = +0.38: the bench measures, not predicts).
+case neg: Vos(32,0) = -6.5, a45 = 0.6.
+    32: -6.5 keep; 48: +10.5 clear; 40: +1.8 clear; 36: -2.45 keep; 38: -0.34 keep;
+    39: +0.68 clear                                                          -> code 38
+    Vos(38,1) = -39.4 + 32.9 + 4.05 + 2.11 + 0.55 = +0.21
+case mem_p1 (preset 1 worse): Vos(32,0) = +4.30, a45 = 0.6, m1 = +1.3, m0 = -0.2.
+    offset32 read 4.10 -> 16: -11.8; 24: -3.5; 28: +0.55 clear; 26: -1.39; 27: -0.37 -> 27
+    residual_p0 = -0.22 - 0.2 = -0.42, residual_p1 = -0.22 + 1.3 = +1.08, residual 1.08
+case mem_p0 (preset 0 worse): Vos(32,0) = +4.30, a45 = 1.5 (w4 read 17.9), m1 = +0.3, m0 = -0.2.
+    offset32 read 4.10 -> 16: -10.9; 24: -2.6; 28: +1.45 clear; 26: -0.49 keep;
+    27: +0.53 clear                                                          -> code 26
+    Vos(26,1) = -28.6 + 2.11 + 8.3 + 16.4 + 0.55 = -1.24
+    residual_p0 = -1.44, residual_p1 = -0.94, residual 1.44
+The bisection's interval is 25 uV, so each offset is within 12.5 uV; tolerances below are
+30 uV on an offset and 50 uV on a difference, far below a factor of 2 or a swapped sign.
+"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+RUN = REPO / "benches" / "residual" / "run.py"
+_spec = importlib.util.spec_from_file_location("residual_run", RUN)
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+W = [1.02, 2.11, 4.05, 8.3, 16.4, 32.9]
+WH = 0.55
+TOL = 0.03
+OFF_GRID = 0.00173
+TOL_DIFF = 0.05
+
+
+def standin(tmp_path, vos32, a45=0.6, m1=0.0, m0=0.0, w=W):
+    """The stand-in netlist with its parameters (mV in, V in the deck)."""
+    # OFF_GRID keeps the trip points off the input DAC's 6.25 uV grid: with a settled input the
+    # stand-in would tie there exactly and read unknown, as a real latch would hang
+    par = {"sa_vos0": vos32 - w[5] + OFF_GRID, "sa_a45": a45, "sa_wh": WH, "sa_m1": m1,
+           "sa_m0": m0}
+    par.update({"sa_w%d" % k: w[k] for k in range(6)})
+    text = ".param " + " ".join("%s=%.6gm" % kv for kv in par.items()) + "\n"
+    text += (CASES / "residual_standin.spice").read_text()
+    path = tmp_path / "netlist.spice"
+    path.write_text(text)
+    return path
+
+
+def run_bench(tmp_path, netlist, header=CASES / "residual_header.spice"):
+    env = dict(os.environ)
+    env.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt",
+                "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1"})
+    proc = subprocess.run([sys.executable, str(RUN)], cwd=REPO, env=env, capture_output=True,
+                          text=True, timeout=300)
+    figs = {}
+    for line in proc.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figs[name] = float(value)
+    return proc, figs
+
+
+def check_common(figs, vos32_read, w4_read):
+    assert figs["untrimmed_mv"] == pytest.approx(vos32_read, abs=TOL)
+    for k, w in enumerate([W[0], W[1], W[2], W[3], w4_read, W[5]]):
+        assert figs["w%d_mv" % k] == pytest.approx(w, abs=TOL_DIFF), k
+    assert figs["wh_mv"] == pytest.approx(WH, abs=TOL_DIFF)
+    assert figs["step_mv"] == pytest.approx((sum(W[:4]) + w4_read + W[5]) / 63, abs=0.005)
+    assert figs["half"] == 1
+    assert figs["cal_cycles_pick"] > 0
+
+
+# ---------------------------------------------------------------- end to end on the stand-in
+
+def test_positive_offset(tmp_path):
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 4.30, 17.0)
+    assert figs["code"] == 27
+    assert figs["residual_p0_mv"] == pytest.approx(-0.22, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(-0.22, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(0.22, abs=TOL)
+
+
+def test_negative_offset(tmp_path):
+    proc, figs = run_bench(tmp_path, standin(tmp_path, -6.5))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, -6.5, 17.0)
+    assert figs["code"] == 38
+    assert figs["residual_p0_mv"] == pytest.approx(0.21, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(0.21, abs=TOL)
+
+
+def test_memory_preset1_worse(tmp_path):
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, m1=1.3, m0=-0.2))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 4.10, 17.0)
+    assert figs["code"] == 27
+    assert figs["residual_p0_mv"] == pytest.approx(-0.42, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(1.08, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(1.08, abs=TOL)
+
+
+def test_memory_preset0_worse(tmp_path):
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=1.5, m1=0.3, m0=-0.2))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 4.10, 17.9)
+    assert figs["code"] == 26
+    assert figs["residual_p0_mv"] == pytest.approx(-1.44, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(-0.94, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(1.44, abs=TOL)
+
+
+def test_guess_missed(tmp_path):
+    # a45 = 6 mV: bit 4 reads 22.4 mV, 6 mV off the guess from the mean step (32.9/32 * 16),
+    # beyond the guess's 3.2 mV half-width; the bisection must fall back and still close
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=6.0))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 4.30, 22.4)
+
+
+def test_bracket_low_end_fails(tmp_path):
+    # Vos(32,0) = +110 mV: the trip point -110 mV lies below the -102.4 mV bracket end
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 110.0))
+    assert proc.returncode != 0
+    assert "bracket low end" in proc.stderr
+    assert "residual_mv" not in figs
+
+
+def test_bracket_high_end_fails(tmp_path):
+    # bit 5 of 115 mV: Vos(0,0) = -110.7 mV, trip point above the +102.4 mV bracket end
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, w=W[:5] + [115.0]))
+    assert proc.returncode != 0
+    assert "bracket high end" in proc.stderr
+    assert "residual_mv" not in figs
+
+
+def test_missing_environment_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    proc = subprocess.run([sys.executable, str(RUN)], cwd=REPO, env=env, capture_output=True,
+                          text=True, timeout=60)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+
+
+def test_broken_netlist_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt slicer_analog inp inn\nxq inp inn nosuchcell\n.ends\n")
+    proc, figs = run_bench(tmp_path, bad)
+    assert proc.returncode != 0
+    assert figs == {}
+
+
+# ---------------------------------------------------------------- parser and figures
+
+def test_parse_known_answer():
+    res = bench.parse_results((CASES / "residual_results_ok.txt").read_text())
+    fig = bench.figures(res, bench.read_pick(CASES / "residual_pick_ok.txt"))
+    assert fig["untrimmed_mv"] == pytest.approx(3.2)
+    for k, w in enumerate([1.1, 2.2, 4.4, 8.8, 17.6, 33.2]):
+        assert fig["w%d_mv" % k] == pytest.approx(w), k
+    assert fig["wh_mv"] == pytest.approx(0.55)
+    assert fig["step_mv"] == pytest.approx(67.3 / 63)
+    assert fig["residual_p0_mv"] == pytest.approx(-0.25)
+    assert fig["residual_p1_mv"] == pytest.approx(0.5)
+    assert fig["residual_mv"] == pytest.approx(0.5)
+    assert (fig["code"], fig["half"], fig["cal_cycles_pick"]) == (27, 1, 68)
+
+
+@pytest.mark.parametrize("p0,p1,worse", [(-0.25, 0.5, 0.5), (0.5, -0.25, 0.5),
+                                         (-1.7, 0.01, 1.7), (0.01, -1.7, 1.7),
+                                         (1.2, 0.3, 1.2), (0.3, 1.2, 1.2)])
+def test_worse_of_two_presets(p0, p1, worse):
+    assert bench.worse_of(p0, p1) == pytest.approx(worse)
+    res = bench.parse_results((CASES / "residual_results_ok.txt").read_text())
+    res["res_p0"]["vos_mv"], res["res_p1"]["vos_mv"] = p0, p1
+    fig = bench.figures(res, bench.read_pick(CASES / "residual_pick_ok.txt"))
+    assert fig["residual_mv"] == pytest.approx(worse)
+    assert (fig["residual_p0_mv"], fig["residual_p1_mv"]) == (p0, p1)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "interval", "nodone", "error"])
+def test_bad_results_fail(case):
+    text = (CASES / ("residual_results_%s.txt" % case)).read_text()
+    with pytest.raises(bench.BenchError):
+        bench.parse_results(text)
+
+
+def test_empty_results_fail():
+    with pytest.raises(bench.BenchError):
+        bench.parse_results("")
+
+
+@pytest.mark.parametrize("case", ["short", "garbled", "absent"])
+def test_bad_pick_fails(case):
+    with pytest.raises(bench.BenchError):
+        bench.read_pick(CASES / ("residual_pick_%s.txt" % case))
+
+
+def test_pick_at_other_code_fails():
+    res = bench.parse_results((CASES / "residual_results_ok.txt").read_text())
+    with pytest.raises(bench.BenchError):
+        bench.figures(res, {"code": 28, "half": 1, "cycles": 68})
+
+
+def test_pick_step_refuses_incomplete_phase1(tmp_path):
+    # the deck's pick step: no code file may appear, so the controller stops with an error
+    (tmp_path / "residual_results.txt").write_text(
+        (CASES / "residual_results_missing.txt").read_text())
+    proc = subprocess.run([sys.executable, str(RUN), "--pick", str(tmp_path)], cwd=REPO,
+                          capture_output=True, text=True, timeout=60)
+    assert proc.returncode != 0
+    assert not (tmp_path / "residual_code.txt").exists()
+
+
+def test_tstop_covers_schedule():
+    # the bound must hold if every decision needs a preset edge: 10 bisections of at most
+    # 2 bracket ends + 2 guesses + 13 halvings
+    ctl = bench.CTL
+    worst = 10 * 17 * (ctl["T_PSET"] + ctl["T_IN"] + ctl["T_SET"] + ctl["T_SAMP"])
+    assert worst < bench.tstop_ps() < 2 * worst

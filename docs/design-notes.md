@@ -1,0 +1,64 @@
+# Design notes
+
+Each design failure met while building scout-slicer, with its cause and its fix. Figures name the
+run that made them; "block run" means a short ngspice deck on one or two blocks outside the
+sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads).
+
+## 1. Preamplifier bandwidth held by the input switch and the pair's input capacitance
+- Seen: block run, tt, preamp + trim DAC + input switches, 100 ohm source, 6 fF latch load:
+  gain 3.27, -3 dB at 1.04 GHz; without the DAC 2.1 GHz; with an ideal input (no switch, no
+  source) 4.3 GHz.
+- Cause: the series transmission gate (PMOS 8u, NMOS 2u) measured 610 ohm at tt and 800 ohm at
+  ss_cold, against the plan's ~500 ohm; behind it the pair (2 x 10u/0.2u a side) showed Cgs plus
+  Cgd x (1 + A) of ~50 fF, so the input pole sat near 2.8 GHz and the output pole (next note) lower.
+- Fix: pair 2 x 8u/0.2u a side at 220 uA (gm/Id ~10), R_L 15u rppd (~1.98 kohm); series switch
+  PMOS 16u + NMOS 4u (~300 ohm at tt). The switch now costs ~30 fF a side, above the plan's 20 fF;
+  the preamp_ac row is the judge.
+
+## 2. Trim DAC capacitance on the preamp outputs (the steering switches)
+- Seen: block run, tt: the DAC alone added 40 fF to each preamp output with its switches as
+  saturated cascodes (on-gate at a bias level) sized 0.25 um a unit current, and 68-74 fF with
+  their on-gates at vss (triode, so the units' drains show through): bandwidth 1.04 GHz.
+- Cause: every bit's switch drain (15.75 um of PMOS a side in all) sat on op/on, and a triode
+  switch also shows the unit sources' drains behind it.
+- Fix: triode switches into two internal nodes xp/xn, then one common-gate PMOS cascode a side
+  (3u/0.13u, gate vbc) into op/on: the preamp output sees one cascode drain. A wide cascode
+  (6u-10u) cost more than it gained (2.8 to 1.1 GHz with an ideal input); 3u gave 2.9 GHz with an
+  ideal input.
+
+## 3. Cascode bias from a replica stack left the unit sources in triode
+- Seen: block run, tt: the replica (unit sources on vbp into a diode-connected switch replica)
+  put vbc at 0.45-0.56 V and the sources' drains 85 mV below vdd: trim steps of 0.35 mV at
+  ss_cold instead of ~0.8 mV.
+- Cause: the replica's current is set by an NMOS mirror and its sources by a PMOS mirror; any
+  difference between the two pushes the replica sources into triode or the sink out of
+  saturation, so vbc follows neither.
+- Fix: vbc from a weak diode-connected PMOS (0.8u/1u at 10 uA), which puts the cascodes' sources
+  ~0.15 V below vdd at mid code.
+
+## 4. Held common mode jumped 0.18 V when the series switches opened
+- Seen: startup bench, tt, the first whole-circuit run: gp/gn at 0.98-1.02 V during the search
+  instead of 0.80 V (printed cm_start_mv 194, cm_end_mv 209).
+- Cause: the PMOS of each series gate (16u) is four times its NMOS; when iso rises its channel
+  charge and gate overlap push ~5 fC into the ~30 fF held on each preamp gate.
+- Fix: half-size dummy switches (source and drain on gp or gn) driven by the opposite phase, in
+  inshort: the held common mode stays within a few mV at the search's start.
+
+## 5. Two d_cosim instances in one ngspice run
+- Seen: startup bench: "mismatched XSPICE/co-simulator input counts: 3/0" for the second instance.
+- Cause: Icarus runs one design a process under d_cosim.
+- Fix: benches/startup/startup_top.v holds the calibration logic and the bench's stimulus in one
+  image; their pins still pass through the deck's bridges.
+
+## 6. XSPICE defaults of 1 ns
+- Seen: a d_dff in a test stand-in answered one clock late; a clk bridge with in_low < in_high
+  gave Icarus two rising edges per clk edge (0 to x, x to 1), so the logic ran at 1.25 GHz.
+- Cause: XSPICE digital models default to 1 ns rise/fall delays; a bridge between two thresholds
+  outputs x.
+- Fix: every bridge and gate gets explicit delays; clock bridges have in_low = in_high = vdd/2.
+
+## 7. Calibration logic, first cut (Icarus)
+- $isunknown on a concatenation returned 1 in Icarus 13: benches test (^{...}) === 1'bx.
+- $value$plusargs does not write into an array element in Icarus: the picker passes six scalars.
+- The vote window was off by one at first: votes now run from phase WAIT_CYCLES to
+  WAIT_CYCLES + VOTES - 1, shown by the logic tests.
