@@ -12,10 +12,10 @@
 * repeats the set input: dout = nand(sb, qb) rises one gate after sb falls.
 * Budget (architecture): <= 50 ps lp/ln to dout at tt.
 .subckt srlatch lp ln dout vdd vss
-* matched input inverters, threshold below mid-supply: at the StrongARM's metastable point
-* (about 0.5 V) they sit off their high-gain region, which keeps their Miller load off lp/ln
+* matched input inverters: switching threshold 0.61 V at tt, just above the StrongARM's
+* metastable point (0.56 V at tt), so an inverter trips once its input leaves that point downwards
 XMi1n lpb lp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1    ; small: about 1.5 fF on lp
-XMi1p lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 1.5x the NMOS only: threshold about 0.45 V at tt
+XMi1p lpb lp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 1.5x the NMOS: threshold 0.61 V at tt (dc sweep)
 XMi2n lnb ln vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1    ; twin of XMi1n
 XMi2p lnb ln vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; twin of XMi1p
 XMk1 lnb lpb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; lockout: lpb high holds lnb low; off in precharge
@@ -35,7 +35,7 @@ XMb2p qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      ; twin of XMa2p
 XMb1n qb rb qbb vss sg13_lv_nmos w=1.5u l=0.13u ng=1     ; twin of XMa1n
 XMb2n qbb q vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1     ; twin of XMa2n
 * output NAND2: dout = nand(sb, qb) = q; rises straight from sb, falls when qb rises
-XMo1p dout sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; drives about 11 fF up in ~30 ps at tt
+XMo1p dout sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; pulls dout (about 11 fF) up ~55 ps after sb falls, at tt
 XMo2p dout qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; holds dout high through the precharge
 XMo1n dout qb don vss sg13_lv_nmos w=2u l=0.13u ng=1     ; qb arrives last on a falling dout, so it is next to the output
 XMo2n don sb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; lower device of the stack (sb is already high)

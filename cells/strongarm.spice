@@ -20,7 +20,7 @@
 XMbn1 ckb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; with XMbp1 about 3 fF on the clk pin
 XMbp1 ckb clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1   ; 1.5x the NMOS: ckb rises fast enough to start the precharge early
 XMbn2 ck ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=2      ; ends the evaluation and starts the precharge
-XMbp2 ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; fan-out ~3 into about 15 fF (tail, four precharges, wire)
+XMbp2 ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; fan-out ~2 into about 15 fF (tail, four precharges, wire)
 * tail switch
 XMt tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; full gate drive; tens of mV at the pair's peak current
 * input pair: op steers dn (under ln), on steers dp (under lp)
@@ -30,10 +30,10 @@ XM2 dp on tail vss sg13_lv_nmos w=3u l=0.2u ng=2         ; twin of XM1
 XM3 ln lp dn vss sg13_lv_nmos w=2u l=0.2u ng=2           ; L = 0.2 um: 70 mV lower Vt than min L; gm at the metastable point
 XM4 lp ln dp vss sg13_lv_nmos w=2u l=0.2u ng=2           ; twin of XM3
 * cross-coupled PMOS pair
-XM5 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2         ; as strong as the NMOS pair at the metastable point; restores the high output
+XM5 ln lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2         ; gm 0.29 mS at the metastable point (tt), close to the NMOS pair's 0.36 mS; restores the high output
 XM6 lp ln vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2         ; twin of XM5
 * precharge: outputs and the input-pair drains to vdd while ck is low
-XM7 ln ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; leaves about 1.5 mV of a 40 mV decision on ln at ss_hot, 0.1 mV of a 1 mV one
+XM7 ln ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; leaves about 1 mV of a 40 mV decision on ln at ss_hot, none of a 1 mV one
 XM8 lp ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; twin of XM7
 XM9 dn ck vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1       ; resets dn, so no memory of the last decision stays there
 XM10 dp ck vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1      ; twin of XM9

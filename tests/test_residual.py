@@ -4,27 +4,49 @@ End-to-end runs use the behavioural stand-in tests/cases/residual_standin.spice 
 slicer_analog (about a second each) and the real picker (cal_ctrl in Icarus). The stand-in's
 Vos(c, h) = vos0 + sum_k w_k b_k + a45 b4 b5 + wh h + (m1 if dout else m0), in mV:
     w = 1.02 2.11 4.05 8.3 16.4 32.9, wh = 0.55, vos0 = Vos(32,0) - 32.9.
-The bench measures w4 from code 32, where b5 = 1, so it reads 16.4 + a45; w5 = 32.9.
-Phase 1 presets the stored bit to 0, so its offsets carry m0. Worked by hand (the search keeps
-a bit while offset32 + sum w_k (b_k(c) - b_k(32)) <= 0, with the measured weights):
+The bench measures w4 from code 32, where b5 = 1, so it reads 16.4 + a45. It takes bit 5's
+weight at the carry: Vos(31,0) = vos0 + 31.88 (b5 = 0, no a45 term), so
+    w5 = Vos(32,0) - Vos(31,0) + (w0 + ... + w4) = 32.9 - 31.88 + 31.88 + a45 = 32.9 + a45,
+and the model offset32 + sum_k w_k (b_k(c) - b_k(32)) is then exact at every code from 16 up
+(a45 low at 0..15). The old w5 = Vos(32,0) - Vos(0,0) = 32.9 put codes 16..31 a45 high.
+Phase 1 presets the stored bit to 0, so its offsets carry m0 (which cancels in the weights).
+Worked by hand (the search keeps a bit while the model's offset <= 0, with the measured
+weights):
 
-case pos: Vos(32,0) = +4.30, a45 = 0.6 (w4 read 17.0), no memory.
-    32: 4.30 > 0 clear b5; 16: 4.30 - 32.9 + 17.0 = -11.6 keep; 24: -3.3 keep;
-    28: +0.75 clear; 26: -1.19 keep; 27: -0.17 keep                         -> code 27
-    at 27 the b4 b5 term is gone: Vos(27,1) = -28.6 + 1.02 + 2.11 + 8.3 + 16.4 + 0.55 = -0.22
-    (the linear prediction would be -0.17 + 0.55 = +0.38: the bench measures, not predicts).
-case neg: Vos(32,0) = -6.5, a45 = 0.6.
+case pos: Vos(32,0) = +4.30, a45 = 0.6 (w4 read 17.0, w5 33.5), no memory.
+    32: 4.30 > 0 clear b5; 16: 4.30 - 33.5 + 17.0 = -12.2 keep; 24: -3.9 keep;
+    28: +0.15 clear; 26: -1.79 keep; 27: -0.77 keep                          -> code 27
+    Vos(27,1) = -28.6 + 1.02 + 2.11 + 8.3 + 16.4 + 0.55 = -0.22, as the model predicts
+    (-0.77 + 0.55); under the old w5 it predicted +0.38.
+case neg: Vos(32,0) = -6.5, a45 = 0.6 (codes above 32: w5 plays no part).
     32: -6.5 keep; 48: +10.5 clear; 40: +1.8 clear; 36: -2.45 keep; 38: -0.34 keep;
     39: +0.68 clear                                                          -> code 38
     Vos(38,1) = -39.4 + 32.9 + 4.05 + 2.11 + 0.55 = +0.21
 case mem_p1 (preset 1 worse): Vos(32,0) = +4.30, a45 = 0.6, m1 = +1.3, m0 = -0.2.
-    offset32 read 4.10 -> 16: -11.8; 24: -3.5; 28: +0.55 clear; 26: -1.39; 27: -0.37 -> 27
-    residual_p0 = -0.22 - 0.2 = -0.42, residual_p1 = -0.22 + 1.3 = +1.08, residual 1.08
-case mem_p0 (preset 0 worse): Vos(32,0) = +4.30, a45 = 1.5 (w4 read 17.9), m1 = +0.3, m0 = -0.2.
-    offset32 read 4.10 -> 16: -10.9; 24: -2.6; 28: +1.45 clear; 26: -0.49 keep;
-    27: +0.53 clear                                                          -> code 26
-    Vos(26,1) = -28.6 + 2.11 + 8.3 + 16.4 + 0.55 = -1.24
-    residual_p0 = -1.44, residual_p1 = -0.94, residual 1.44
+    offset32 read 4.10, Vos(31,0) read 3.08 -> 16: -12.4; 24: -4.1; 28: 3.08 - 1.02 - 2.11
+    = -0.05 keep; 30: +2.06 clear; 29: +0.97 clear                           -> code 28
+    (the bisections' 25 uV grid reads -0.0125 at 28, on the stand-in every run alike; the
+    m0 in every phase-1 offset puts the pick one above the memoryless search's 27)
+    Vos(28,1) = -28.6 + 4.05 + 8.3 + 16.4 + 0.55 = +0.70
+    residual_p0 = 0.70 - 0.2 = +0.50, residual_p1 = 0.70 + 1.3 = +2.00, residual 2.00
+case mem_a45: Vos(32,0) = +4.30, a45 = 1.5 (w4 read 17.9, w5 34.4), m1 = +0.3, m0 = -0.2.
+    a45 cancels below 32: 16: 4.10 - 34.4 + 17.9 = -12.4, and on as mem_p1   -> code 28
+    (the old w5 put codes 16..31 1.5 mV high and picked 26)
+    residual_p0 = +0.50, residual_p1 = 0.70 + 0.3 = +1.00, residual 1.00
+case mem_p0 (preset 0 worse): Vos(32,0) = -6.8, a45 = 0.6, m1 = 0, m0 = -0.2.
+    offset32 read -7.0 -> 32 keep; 48: +10.0 clear; 40: +1.3 clear; 36: -2.95 keep;
+    38: -0.84 keep; 39: +0.18 clear                                          -> code 38
+    Vos(38,1) = -6.8 + 4.05 + 2.11 + 0.55 = -0.09
+    residual_p0 = -0.29, residual_p1 = -0.09, residual 0.29
+case carry (the MSB compressed as on the circuit at tt): Vos(32,0) = +0.70,
+    a45 = 1.02 = 32.9 - 31.88, so the old w5 = 32.9 equals w0 + ... + w4 as read
+    (1.02 + 2.11 + 4.05 + 8.3 + 17.42) and gave the model no step across 31 -> 32, where the
+    stand-in steps 1.02. New w5 = 33.92.
+    The search on the stand-in itself: 32: +0.70 clear; 16: 0.70 - 32.9 + 16.4 = -15.8
+    keep; 24: -7.5 keep; 28: -3.45 keep; 30: -1.34 keep; 31: -0.32 keep      -> code 31
+    The model: 16: 0.70 - 33.92 + 17.42 = -15.8 and on, the same values      -> code 31
+    Vos(31,1) = -0.32 + 0.55 = +0.23, residual 0.23 with either preset.
+    The old model put 16..31 1.02 high: 30: -0.32 keep; 31: +0.70 clear      -> code 30
 The bisection's interval is 25 uV, so each offset is within 12.5 uV; tolerances below are
 30 uV on an offset and 50 uV on a difference, far below a factor of 2 or a swapped sign.
 """
@@ -79,12 +101,13 @@ def run_bench(tmp_path, netlist, header=CASES / "residual_header.spice"):
     return proc, figs
 
 
-def check_common(figs, vos32_read, w4_read):
+def check_common(figs, vos32_read, a45):
+    """Offset at 32 as read; w4 and w5 both read a45 above the stand-in's 16.4 and 32.9."""
     assert figs["untrimmed_mv"] == pytest.approx(vos32_read, abs=TOL)
-    for k, w in enumerate([W[0], W[1], W[2], W[3], w4_read, W[5]]):
+    for k, w in enumerate(W[:4] + [W[4] + a45, W[5] + a45]):
         assert figs["w%d_mv" % k] == pytest.approx(w, abs=TOL_DIFF), k
     assert figs["wh_mv"] == pytest.approx(WH, abs=TOL_DIFF)
-    assert figs["step_mv"] == pytest.approx((sum(W[:4]) + w4_read + W[5]) / 63, abs=0.005)
+    assert figs["step_mv"] == pytest.approx((sum(W) + 2 * a45) / 63, abs=0.005)
     assert figs["half"] == 1
     assert figs["cal_cycles_pick"] > 0
 
@@ -94,7 +117,7 @@ def check_common(figs, vos32_read, w4_read):
 def test_positive_offset(tmp_path):
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.30, 17.0)
+    check_common(figs, 4.30, 0.6)
     assert figs["code"] == 27
     assert figs["residual_p0_mv"] == pytest.approx(-0.22, abs=TOL)
     assert figs["residual_p1_mv"] == pytest.approx(-0.22, abs=TOL)
@@ -104,7 +127,7 @@ def test_positive_offset(tmp_path):
 def test_negative_offset(tmp_path):
     proc, figs = run_bench(tmp_path, standin(tmp_path, -6.5))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, -6.5, 17.0)
+    check_common(figs, -6.5, 0.6)
     assert figs["code"] == 38
     assert figs["residual_p0_mv"] == pytest.approx(0.21, abs=TOL)
     assert figs["residual_mv"] == pytest.approx(0.21, abs=TOL)
@@ -113,29 +136,59 @@ def test_negative_offset(tmp_path):
 def test_memory_preset1_worse(tmp_path):
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, m1=1.3, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.10, 17.0)
-    assert figs["code"] == 27
-    assert figs["residual_p0_mv"] == pytest.approx(-0.42, abs=TOL)
-    assert figs["residual_p1_mv"] == pytest.approx(1.08, abs=TOL)
-    assert figs["residual_mv"] == pytest.approx(1.08, abs=TOL)
+    check_common(figs, 4.10, 0.6)
+    assert figs["code"] == 28
+    assert figs["residual_p0_mv"] == pytest.approx(0.50, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(2.00, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(2.00, abs=TOL)
+
+
+def test_memory_bit4_interaction(tmp_path):
+    # a45 = 1.5 no longer moves the pick below 32 (the old w5 gave 26)
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=1.5, m1=0.3, m0=-0.2))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 4.10, 1.5)
+    assert figs["code"] == 28
+    assert figs["residual_p0_mv"] == pytest.approx(0.50, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(1.00, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(1.00, abs=TOL)
 
 
 def test_memory_preset0_worse(tmp_path):
-    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=1.5, m1=0.3, m0=-0.2))
+    proc, figs = run_bench(tmp_path, standin(tmp_path, -6.8, m1=0.0, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.10, 17.9)
-    assert figs["code"] == 26
-    assert figs["residual_p0_mv"] == pytest.approx(-1.44, abs=TOL)
-    assert figs["residual_p1_mv"] == pytest.approx(-0.94, abs=TOL)
-    assert figs["residual_mv"] == pytest.approx(1.44, abs=TOL)
+    check_common(figs, -7.0, 0.6)
+    assert figs["code"] == 38
+    assert figs["residual_p0_mv"] == pytest.approx(-0.29, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(-0.09, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(0.29, abs=TOL)
+
+
+def test_compressed_msb_carry(tmp_path):
+    # a45 = 32.9 - 31.88: Vos(32) - Vos(0) equals w0 + ... + w4 as read, so the old w5 saw no
+    # step across 31 -> 32 and picked 30; the search on the stand-in ends at 31
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 0.70, a45=1.02))
+    assert proc.returncode == 0, proc.stderr
+    check_common(figs, 0.70, 1.02)
+    assert figs["w5_mv"] == pytest.approx(33.92, abs=TOL_DIFF)
+    # the model at 31 is Vos(31,0) as bisected
+    model31 = figs["untrimmed_mv"] - figs["w5_mv"] + sum(figs["w%d_mv" % k] for k in range(5))
+    assert model31 == pytest.approx(-0.32, abs=TOL_DIFF)
+    assert figs["code"] == 31
+    assert figs["residual_p0_mv"] == pytest.approx(0.23, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(0.23, abs=TOL)
+    assert figs["residual_mv"] == pytest.approx(0.23, abs=TOL)
 
 
 def test_guess_missed(tmp_path):
-    # a45 = 6 mV: bit 4 reads 22.4 mV, 6 mV off the guess from the mean step (32.9/32 * 16),
-    # beyond the guess's 3.2 mV half-width; the bisection must fall back and still close
+    # a45 = 6 mV: bit 4 reads 22.4 mV, 6.1 mV off its guess of 16 steps of Vos(32) - Vos(31)
+    # (16 * 1.02), beyond the guess's 3.2 mV half-width; the bisection must fall back and
+    # still close. Below 32 a45 cancels, so the pick is the pos case's.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=6.0))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.30, 22.4)
+    check_common(figs, 4.30, 6.0)
+    assert figs["code"] == 27
+    assert figs["residual_mv"] == pytest.approx(0.22, abs=TOL)
 
 
 def test_bracket_low_end_fails(tmp_path):
@@ -147,8 +200,9 @@ def test_bracket_low_end_fails(tmp_path):
 
 
 def test_bracket_high_end_fails(tmp_path):
-    # bit 5 of 115 mV: Vos(0,0) = -110.7 mV, trip point above the +102.4 mV bracket end
-    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, w=W[:5] + [115.0]))
+    # bit 5 of 150 mV: Vos(31,0) = 4.30 - 150 + 31.88 = -113.8 mV, trip point above the
+    # +102.4 mV bracket end (Vos(32,0) bisects first and passes)
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, w=W[:5] + [150.0]))
     assert proc.returncode != 0
     assert "bracket high end" in proc.stderr
     assert "residual_mv" not in figs
@@ -176,10 +230,11 @@ def test_parse_known_answer():
     res = bench.parse_results((CASES / "residual_results_ok.txt").read_text())
     fig = bench.figures(res, bench.read_pick(CASES / "residual_pick_ok.txt"))
     assert fig["untrimmed_mv"] == pytest.approx(3.2)
-    for k, w in enumerate([1.1, 2.2, 4.4, 8.8, 17.6, 33.2]):
+    # w5 = Vos(32) - Vos(31) + w0 + ... + w4 = 3.2 - 1.95 + 34.1
+    for k, w in enumerate([1.1, 2.2, 4.4, 8.8, 17.6, 35.35]):
         assert fig["w%d_mv" % k] == pytest.approx(w), k
     assert fig["wh_mv"] == pytest.approx(0.55)
-    assert fig["step_mv"] == pytest.approx(67.3 / 63)
+    assert fig["step_mv"] == pytest.approx(69.45 / 63)
     assert fig["residual_p0_mv"] == pytest.approx(-0.25)
     assert fig["residual_p1_mv"] == pytest.approx(0.5)
     assert fig["residual_mv"] == pytest.approx(0.5)
@@ -198,7 +253,9 @@ def test_worse_of_two_presets(p0, p1, worse):
     assert (fig["residual_p0_mv"], fig["residual_p1_mv"]) == (p0, p1)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "interval", "nodone", "error"])
+# code0: the code-31 bisection run at code 0; vos0: the bisection at code 0 in place of 31
+@pytest.mark.parametrize("case", ["missing", "garbled", "interval", "nodone", "error", "code0",
+                                  "vos0"])
 def test_bad_results_fail(case):
     text = (CASES / ("residual_results_%s.txt" % case)).read_text()
     with pytest.raises(bench.BenchError):

@@ -24,13 +24,14 @@
 // end); then, where a guess is given, that center -/+ GUESS decide 0 and 1, and if so halves
 // from there, else from the whole bracket, down to RES counts.
 //
-// Phase 1: eight bisections of the trip point (vin = -Vos) with preset P1_PRESET: codes 32, 0,
-// 33, 34, 36, 40, 48 at half = 0, and 32 at half = 1, the last six with guesses from the mean
-// step (trip0 - trip32)/32. The results go to
-// residual_results.txt; then req rises and the bench (ngspice stopped by req) runs the picker,
-// which writes "code half" to residual_code.txt. PICK_WAIT later the controller reads it and,
-// phase 2, bisects at that code twice, guessing the trip point at 0 +/- GUESS: with preset 0
-// and with preset 1; then fin rises.
+// Phase 1: eight bisections of the trip point (vin = -Vos) with preset P1_PRESET: codes 32, 31,
+// 33, 34, 36, 40, 48 at half = 0, and 32 at half = 1, the last six with guesses from the one
+// step across the carry, trip31 - trip32 (a guess only narrows the bracket; a missed one falls
+// back to the whole bracket). The results go to residual_results.txt; then req rises and the
+// bench (ngspice stopped by req) runs the picker, which writes "code half" to
+// residual_code.txt. PICK_WAIT later the controller reads it and, phase 2, bisects at that
+// code twice, guessing the trip point at 0 +/- GUESS: with preset 0 and with preset 1; then
+// fin rises.
 // Any failure writes "error ..." to the results file and raises err (and req, to stop ngspice).
 //
 // Port order is fixed: d_cosim maps the nodes by position; a vector's first node is its MSB.
@@ -65,7 +66,7 @@ module bisect_ctl (
     localparam integer RES   = 2 * BRACKET >>> HALVINGS;   // final bracket, counts
 
     integer fd, fdc, nread, pcode, phalf, k;
-    integer trip32, trip0, tripk;             // trip points found, counts
+    integer trip32, trip31, tripk;            // trip points found, counts
     integer last;                             // last decision read, or 2 when unknown
     integer npre, ndec;                       // preset and measured edges given
 
@@ -199,15 +200,16 @@ module bisect_ctl (
         for (k = 0; k < WARMUP; k = k + 1) edge_at(T_CLK / 2 + k * T_CLK);
         at(T_CLK / 2 + WARMUP * T_CLK);
 
-        // phase 1: offset at 32, bit weights, rounding cell; the weights' guesses come from
-        // the mean step (trip0 - trip32)/32
+        // phase 1: offset at 32 and at 31 (bit 5's weight at the carry), bit weights, rounding
+        // cell; the weights' guesses take 2^k steps of trip31 - trip32 and the rounding cell's
+        // half a step
         bisect("vos32",  32, 0, P1_PRESET, 0, 0, trip32);
-        bisect("vos0",    0, 0, P1_PRESET, 0, 0, trip0);
+        bisect("vos31",  31, 0, P1_PRESET, 0, 0, trip31);
         for (k = 0; k < 5; k = k + 1)
             bisect(k == 0 ? "vos33" : k == 1 ? "vos34" : k == 2 ? "vos36" : k == 3 ? "vos40"
                    : "vos48", 32 + (1 << k), 0, P1_PRESET,
-                   trip32 - ((trip0 - trip32) <<< k) / 32, GUESS, tripk);
-        bisect("vos32h", 32, 1, P1_PRESET, trip32 - (trip0 - trip32) / 64, GUESS, tripk);
+                   trip32 - ((trip31 - trip32) <<< k), GUESS, tripk);
+        bisect("vos32h", 32, 1, P1_PRESET, trip32 - (trip31 - trip32) / 2, GUESS, tripk);
         $fdisplay(fd, "phase1 done at %0t ps", $time);
         $fflush(fd);
 

@@ -3,11 +3,12 @@
 against a comparator built from one mismatch sample's measurements and returns the code it
 chooses.
 
-Inputs, all in mV: offset32 = Vos at code 32 with half = 0; w_k = change of Vos when bit k goes
-0 -> 1 with the other bits as in code 32 (bit 5: Vos(32,0) - Vos(0,0); k < 5:
-Vos(32 + 2^k, 0) - Vos(32, 0)); wh = Vos(32,1) - Vos(32,0). The comparator in picker_tb.sv uses
-Vos(c, h) = offset32 + sum_k w_k * (b_k(c) - b_k(32)) + wh * h, exact for a DAC that sums
-linearly, so the logic picks the code the chip would pick, bit weights and all.
+Inputs, all in mV: offset32 = Vos at code 32 with half = 0; for k < 5, w_k = change of Vos when
+bit k goes 0 -> 1 with the other bits as in code 32, Vos(32 + 2^k, 0) - Vos(32, 0); w5 = bit 5's
+weight at the carry, where the search decides it: Vos(32,0) - Vos(31,0) + w0 + w1 + w2 + w3 + w4,
+so the comparator gives Vos(31,0) exactly; wh = Vos(32,1) - Vos(32,0). The comparator in
+picker_tb.sv uses Vos(c, h) = offset32 + sum_k w_k * (b_k(c) - b_k(32)) + wh * h, exact for a
+DAC that sums linearly, so the logic picks the code the chip would pick, bit weights and all.
 
     pick(offset32_mv, weights_mv, wh_mv, workdir) -> {"code": int, "half": int, "cycles": int}
     python3 benches/residual/picker.py FILE [WORKDIR]

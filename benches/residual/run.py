@@ -3,15 +3,20 @@
 
 Run by signoff once per corner and sample, from the project's root, with SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR set. One ngspice transient (deck residual.sp.in, controller
-bisect_ctl.v in d_cosim) bisects the trip point at code 32, at 0, 33, 34, 36, 40, 48 and at 32
+bisect_ctl.v in d_cosim) bisects the trip point at code 32, at 31, 33, 34, 36, 40, 48 and at 32
 with the rounding cell set; ngspice then stops, this script (--pick) turns those into the
 offset at 32, the bit weights and the rounding weight and has the calibration logic
 (picker.pick, cal_ctrl in Icarus) pick the code; the same transient resumes and bisects the
 trip point at the picked code twice, with the output latch's stored bit preset to 0 and to 1.
 
 Vos is the input-referred offset: dout = 1 when vin + Vos > 0, so the trip point is -Vos.
-Weights: w5 = Vos(32,0) - Vos(0,0); w_k = Vos(32 + 2^k, 0) - Vos(32, 0) for k < 5;
-wh = Vos(32,1) - Vos(32,0); step = (w0 + ... + w5) / 63, the mean step over the code range.
+Weights: w_k = Vos(32 + 2^k, 0) - Vos(32, 0) for k < 5; wh = Vos(32,1) - Vos(32,0);
+w5 = Vos(32,0) - Vos(31,0) + (w0 + w1 + w2 + w3 + w4), bit 5's weight at the major carry,
+where the search decides bit 5: the model offset32 + sum_k w_k (b_k(c) - b_k(32)) then gives
+Vos(31,0) exactly, so its step across 31 -> 32 is the circuit's. (Vos(32,0) - Vos(0,0) misses
+that step where the DAC compresses towards code 0: at tt, nominal sample, it gave 0 mV for
+the circuit's 1.10 mV.)
+step = (w0 + ... + w5) / 63, the mean step over the code range.
 
 Prints "name = number": residual_mv (the worse magnitude of the two presets), untrimmed_mv,
 code, half, cal_cycles_pick, w0_mv .. w5_mv, wh_mv, step_mv, residual_p0_mv, residual_p1_mv
@@ -47,7 +52,7 @@ CTL = {
 }
 
 # Phase-1 bisections: name -> (code, half); phase 2: name -> preset.
-PHASE1 = {"vos32": (32, 0), "vos0": (0, 0), "vos33": (33, 0), "vos34": (34, 0),
+PHASE1 = {"vos32": (32, 0), "vos31": (31, 0), "vos33": (33, 0), "vos34": (34, 0),
           "vos36": (36, 0), "vos40": (40, 0), "vos48": (48, 0), "vos32h": (32, 1)}
 PHASE2 = {"res_p0": 0, "res_p1": 1}
 
@@ -125,10 +130,11 @@ def parse_results(text, ctl=CTL, need_phase2=True):
 
 
 def weights(res):
-    """Offset at 32, weights w0..w5 (bit 0 first) and wh, in mV, from the phase-1 bisections."""
+    """Offset at 32, weights w0..w5 (bit 0 first) and wh, in mV, from the phase-1 bisections.
+    w5 is the weight at the carry: Vos(32) - Vos(31) plus the weights of the bits it clears."""
     v = {k: res[k]["vos_mv"] for k in PHASE1}
     w = [v["vos%d" % (32 + (1 << k))] - v["vos32"] for k in range(5)]
-    w.append(v["vos32"] - v["vos0"])
+    w.append(v["vos32"] - v["vos31"] + sum(w))
     return v["vos32"], w, v["vos32h"] - v["vos32"]
 
 

@@ -62,3 +62,53 @@ sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads)
 - $value$plusargs does not write into an array element in Icarus: the picker passes six scalars.
 - The vote window was off by one at first: votes now run from phase WAIT_CYCLES to
   WAIT_CYCLES + VOTES - 1, shown by the logic tests.
+
+## 8. StrongARM and SR latch, first cut (block runs of benches/latch_block.sp, 0.78 V common mode)
+- Slow clock buffer: a 0.5/1 um first inverter into a 2/4 um second (fan-out ~6) gave 82 ps clk
+  to internal clock; first stage 1/1.5 um: 61 ps at tt, ~90 ps at ss.
+- Memory from a skewed buffer: the slow falling internal clock left lp/ln up to 40 mV
+  unrestored at the next edge at ss_cold, so the latch repeated its last decision; balanced
+  buffer and 2 um output precharge: at most ~1 mV left after a 40 mV decision at ss_hot.
+- SR path too deep (inv, inv, NAND, NAND, inv: ~230 ps at tt): the output stage is
+  nand(sb, qb), one gate less on the rising edge.
+- The kit's lv NMOS has a strong reverse short-channel effect (Vt 0.45 V at L = 0.13 um, 0.38 V
+  at 0.2 um, tt): input pair and NMOS cross pair at L = 0.2 um.
+- A high-threshold SR input inverter (0.3/1.5 um) sat in its high-gain region at the latch's
+  metastable point; its Miller capacitance slowed regeneration (79 ps time constant at tt);
+  0.4/0.6 um inverters with a lockout pair: 35 ps.
+- Not fixed, the slow corners: at 1.08 V the NMOS and PMOS thresholds (about 0.44 + 0.53 V at
+  ss, -40 C) nearly fill the supply, so the cross-coupled pairs regenerate in weak inversion:
+  lat_delay_ps 580 (ss_cold) and 576 (ss_hot) at 40 mV, and a 1 mV input is not resolved within
+  the 400 ps clock-high phase there (3-5 mV resolves at ss_hot, 5-10 mV at ss_cold). A dozen
+  resizings moved this by tens of ps only. tt: 357 ps, 1 mV resolved; ff_hot 269 ps.
+  Open: the delay row at ss_cold and ss_hot (signoff/pending), and the dead band it implies for
+  the residual at the slow corners.
+- Latch offset estimate (8 mismatch seeds, tt, slow ramp): sigma ~10.6 mV, of which the input
+  pair alone ~6.4 mV; input capacitance 3.2 fF a side in precharge, 7.9 fF once resolved.
+- Tool traps: a MOS with w=0 crashes ngspice (exit 139); with -r rawfile in batch mode .meas
+  prints nothing.
+
+## 9. Bench decks, first cut
+- preamp_ac: each analysis after reset opens a new plot, so the first phase's measures went out
+  of scope; each phase's figures are kept with set x = "$&meas" (a failed measure leaves the
+  variable unset and voids the run).
+- preamp_ac: the clock-high operating point landed on the latch's balanced point (lp = ln =
+  0.59 V), a state the latch never holds; .nodeset puts it decided.
+- headroom: PSP's vdss is Vdsat and its vsat is Vds - Vdsat; the bench checks that identity on
+  its replica before it trusts vdss.
+- noise: ngspice 45 gave a wrong per-device noise total for OSDI devices (onoise_total of one
+  rppd larger than the whole circuit's); the bench sums each rppd's named parts.
+
+## 10. The trim DAC's headroom, still open
+- Seen (bench report and block runs, code 32): the DAC's cascodes (3u/0.13u) run with |Vds|
+  146 mV against a Vdsat of 246 mV at tt (107 against 308 mV at ff_hot), and the unit sources sit
+  at the edge of saturation; so part of the ~70 fF behind the cascodes still reaches op/on:
+  preamp_ac bw_ghz 1.83 at tt, 1.43 at ff_hot.
+- Cause: vdd - v(op) is ~0.31 V at mid code (the preamp's drop less the DAC's own current through
+  R_L), and a unit source's Vdsat, a switch and a cascode's Vdsat do not all fit in it.
+- Tried (block runs, preamp + DAC + latch, 100 ohm source): 4u/1u units (weaker inversion) with
+  8u cascodes and vbc from a 2u diode: bw 2.06 GHz at tt and 2.03 at ff_hot, but the trim step at
+  ss_cold fell to 0.69 mV (range 20.8 mV); with 16u cascodes the step held (0.88 mV at ss_cold)
+  and the bandwidth fell to 1.78 GHz (tt). Bandwidth and trim range pull apart through this
+  headroom; the first cut keeps 2u/1u units and 3u cascodes (range 32.5 mV at tt, 23.1 at
+  ss_cold; bw 1.83 GHz at tt). Both rows stay on signoff/pending.
