@@ -140,6 +140,8 @@ def test_memory_preset1_worse(tmp_path):
     assert figs["code"] == 28
     assert figs["residual_p0_mv"] == pytest.approx(0.50, abs=TOL)
     assert figs["residual_p1_mv"] == pytest.approx(2.00, abs=TOL)
+    # the stored bit moves the threshold by m1 - m0 = 1.5 mV
+    assert figs["memory_mv"] == pytest.approx(1.50, abs=2 * TOL)
     assert figs["residual_mv"] == pytest.approx(2.00, abs=TOL)
 
 
@@ -161,6 +163,8 @@ def test_memory_preset0_worse(tmp_path):
     assert figs["code"] == 38
     assert figs["residual_p0_mv"] == pytest.approx(-0.29, abs=TOL)
     assert figs["residual_p1_mv"] == pytest.approx(-0.09, abs=TOL)
+    # preset 0 worse: the shift is still the magnitude m1 - m0 = 0.2 mV
+    assert figs["memory_mv"] == pytest.approx(0.20, abs=2 * TOL)
     assert figs["residual_mv"] == pytest.approx(0.29, abs=TOL)
 
 

@@ -20,7 +20,8 @@ step = (w0 + ... + w5) / 63, the mean step over the code range.
 
 Prints "name = number": residual_mv (the worse magnitude of the two presets), untrimmed_mv,
 code, half, cal_cycles_pick, w0_mv .. w5_mv, wh_mv, step_mv, residual_p0_mv, residual_p1_mv
-(signed). Exits non-zero when a simulation, the picker or a parse fails.
+(signed), memory_mv (|residual_p1_mv - residual_p0_mv|: how far the stored bit moves the
+threshold). Exits non-zero when a simulation, the picker or a parse fails.
 """
 
 import os
@@ -159,6 +160,7 @@ def figures(res, pick):
     fig["step_mv"] = sum(w) / 63.0
     fig["residual_p0_mv"] = p0
     fig["residual_p1_mv"] = p1
+    fig["memory_mv"] = abs(p1 - p0)      # threshold shift with the stored bit (review case S1)
     return fig
 
 

@@ -112,3 +112,58 @@ sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads)
   and the bandwidth fell to 1.78 GHz (tt). Bandwidth and trim range pull apart through this
   headroom; the first cut keeps 2u/1u units and 3u cascodes (range 32.5 mV at tt, 23.1 at
   ss_cold; bw 1.83 GHz at tt). Both rows stay on signoff/pending.
+
+## Timing (finding R11)
+Timed before the rest, on this 8-core machine, one ngspice thread a run:
+- one residual sample at tt (signoff's nominal header, 187 clock edges of which 126 are
+  measured decisions, one transient with the bisection controller in d_cosim): 60-82 s of CPU at
+  the bench's reltol of 1e-3 (130-170 s at the project's 1e-4, which gave the same 25 uV
+  intervals on two bisections compared); 93.9 s wall for `signoff sim ... residual --corner tt
+  --samples 0` after the carry change. 93 % of the time is the transistor models (162 MOS, 109
+  of them in the trim DAC).
+- one startup run at tt (whole circuit, 305 ns: reset, calibration, 80 compared decisions,
+  second reset and second calibration): 5 min 22 s wall (`signoff sim ... startup --corner tt`).
+  A 25 ps time-step limit in place of 5 ps made it slower (the step is set by the circuit's
+  activity, not by the limit), and reltol 1e-3 saved only 20 %.
+- CI_WALL_TIME
+
+## 11. The residual bench: settling, clock and the carry
+- A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
+  the preset margin and vanished with 1350 ps of settling: a slow tail in the preamp output's step
+  response (3.2 % of a step left after 550 ps, 1.3 % after 800 ps), from the DAC cascodes' source
+  nodes, which move 22 mV for a 20 mV input step (note 10). The bench therefore gives each
+  decision its own clock pulse of the 1.25 GHz shape (400 ps high, 30 ps edges, 50 ohm), 1750 ps
+  after the input step, and reads dout 1 ns after the edge: it measures the static offset. The
+  same tail is inter-symbol interference on real data; the startup bench's 10 mV PRBS at
+  1.25 Gb/s is the check on that, and it passed at all five corners (0 errors of 80).
+- A decision near the trip point finishes ~600 ps after its edge at tt, after the clock has
+  fallen; the bench reads it at 1 ns.
+- The d_cosim controller's outputs carry a 150 ps delay: with 1 ps, ngspice cut steps back
+  behind the controller's time and Icarus reported a time reversal.
+- Bit 5's weight was first taken as Vos(32) - Vos(0). At tt the DAC compresses at code 0, so that
+  weight came out equal to w0 + ... + w4 and the model saw no step across the carry 31 -> 32 (the
+  circuit has 1.05 mV): the picker chose code 30 (residual 1.36 mV) where the chip's own search
+  ends at 31. The bench now bisects Vos(31) and takes w5 = Vos(32) - Vos(31) + (w0 + ... + w4),
+  exact at the carry where the search decides bit 5; at tt nominal it picks 31 (residual 0.24 mV).
+
+## 12. StrongARM and SR latch, second cut (the slow corners)
+- Seen: delay_ps 588 (ss_cold) and 604 (ss_hot) with the first cut (signoff sim of the delay
+  bench), and a dead band of 3-10 mV at the latch there. A timing breakdown of one 40 mV decision
+  at ss_cold (block run): internal clock at 89 ps, lp/ln split of 300 mV at 267 ps, first SR
+  inverter at 375 ps, dout at 533 ps (rising) and 586 ps (falling, through both NANDs).
+- Cause: at 1.08 V the cross-coupled pairs regenerate near threshold (ss, -40 C: NMOS Vt 0.50 /
+  0.42 / 0.38 V at L = 0.13 / 0.2 / 0.3 um, PMOS 0.51 / 0.48 / 0.46 V), a time constant of
+  75-95 ps against ~30 ps at tt; the SR input inverters tripped only near 0.1 V; the falling dout
+  went through rb, qb and the output NAND.
+- Fix (about twenty sizing variants compared in block runs): clock buffer 2/3 then 4/8 um, tail
+  8 um, NMOS cross pair at L = 0.3 um; SR input inverters with a high threshold (0.3/1.8 um), an
+  output stage driven straight from sb (up) and lpb (down) with a keeper from qb that is cut off
+  while either driver is on, and dummy gates on lnb equal to lpb's extra load (without them the
+  lockout pair favoured one side and 2 mV inputs were lost at tt and ff_hot). delay_ps (signoff
+  sim of the delay bench, whole slicer): 284 tt, 449 ss_cold, 477 ss_hot, 186 ff_cold, 215 ff_hot
+  (first cut: 366, 588, 604, 242, 276). Latch offset estimate, 8 seeds at tt: sigma ~9.7 mV.
+- Still open: the slow corners. No sizing of this structure resolved 1 mV at the latch within the
+  clock-high phase at ss_cold (10 mV) or ss_hot (3 mV): the regeneration time constant at the
+  metastable point is set by Vtn + |Vtp| against 1.08 V, and wider or longer devices added
+  capacitance in proportion to the gm they gained. Meeting R5 there needs more gain ahead of the
+  latch or another latch structure; the delay row at ss_cold and ss_hot stays on signoff/pending.
