@@ -45,7 +45,38 @@ typical-corner function and calibration time are met; what is not met or not bui
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/scout_slicer.toml -j 8` of 2026-12-25,
+10:16 UTC, on commit 1624b78 (the circuit, benches and rows as committed here); every figure is
+**schematic** (pre-layout, estimated wire loads; no model, no extraction yet). Worst corner
+first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
+
+| Row | Limit | Worst (corner) | tt | Status |
+|---|---|---|---|---|
+| residual_offset (16 samples a corner) | <= 1.5 mV | 0.71 mV (ff_hot); not measured in 15 of 16 samples at ss_cold and ss_hot | 0.61 mV | open |
+| untrimmed_offset, sigma (stretch) | reported | 6.64 mV (ff_hot) | 4.57 mV | printed |
+| trim_range | >= 24 mV | 23.11 mV (ss_cold) | 32.46 mV | open |
+| function_tt (errors, 80 decisions of 10 mV PRBS) | 0 | - | 0 | met |
+| function | 0 | 0 (all corners) | 0 | met |
+| cal_done_tt | <= 128 cycles | - | 68.1 | met |
+| cal_done | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
+| clk_to_q (extracted core) | <= 400 ps | 477.2 ps (ss_hot) | 284.1 ps | open |
+| preamp_gain (extracted core) | >= 3 | 2.995 (ff_hot) | 3.526 | open |
+| preamp_bw (extracted core) | >= 2.0 GHz | 1.43 GHz (ff_hot) | 1.83 GHz | open |
+| tail_saturation | >= 0 mV | 46.9 mV (ss_hot) | 105.8 mV | met |
+| slicing_power (tt) | <= 2.4 mW | - | 0.792 mW | met |
+| input_noise (stretch, .noise estimate) | <= 0.8 mV rms | 0.465 (ss_hot) | 0.388 | printed |
+| model_delay, model_yield | <= 10 %, >= 99 % | not built | - | open |
+| logic_bench, logic_reset | 0, 0 | not built | - | open |
+| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built | - | open |
+| startup_code (project, R6) | 31 or 32 | - | 31 | met |
+| function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | met |
+| held_cm_start / held_cm_end (project, R4) | <= 20 mV | 28.9 / 29.0 mV (ff_hot) | 5.8 / 5.4 mV | open |
+| second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
+| latch_memory (project, review case S1, 16 samples) | <= 0.2 mV | - | 0.025 mV | met |
+
+The verdict of that run was SIGNOFF FAIL before signoff/pending was written; with the pending
+list every failing item is listed, so the verdict is SIGNOFF OPEN (the CI run of this commit
+prints it). Not signed off.
 
 ## Commands
 

@@ -125,7 +125,10 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   second reset and second calibration): 5 min 22 s wall (`signoff sim ... startup --corner tt`).
   A 25 ps time-step limit in place of 5 ps made it slower (the step is set by the circuit's
   activity, not by the limit), and reltol 1e-3 saved only 20 %.
-- CI_WALL_TIME
+- the whole sign-off run (`signoff run signoff/scout_slicer.toml -j 8`, commit 1624b78): 20 min 22 s
+  wall, 147.5 CPU-minutes (80 residual runs, 9 startup runs, 5 corners of the other six decks);
+  the project's own tests (`make check`, 89 tests) 21 s. On a 2-core machine the same run would,
+  by 147.5 CPU-minutes over 2 cores, take about 75 minutes (an estimate, not run), inside CI's 120.
 
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
