@@ -10,7 +10,7 @@
 * No self-biased loop: the reference comes from the bench, so there is one operating point.
 .subckt bias ibias vbn vbp vbc vdd vss
 * NMOS reference diode: 2 units of 1.5u/0.5u carry the 20 uA (10 uA a unit, moderate inversion);
-* L = 0.5u as the tail, so the 18:1 tail ratio holds.
+* L = 0.5u as the tail (44 fingers of the same unit: 22:1, 440 uA), so the ratio holds.
 XMN0 ibias ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=2
 * NMOS leg feeding the PMOS reference diode: 2 units, 20 uA.
 XMN1 pref ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=2
@@ -18,8 +18,9 @@ XMN1 pref ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=2
 * unit with its gate on vbp mirrors 1.25 uA (I_u; 2*I_u/gm sets the ~1.1 mV step at tt).
 XMP0 pref pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16
 * vbc: a diode-connected PMOS run at a higher current density than the DAC's cascodes (10 uA in
-* 0.8u/1u against ~40 uA in 6u/0.13u at mid code), so vbc sits ~0.13 V below the cascodes' own gate
-* drive and leaves the unit sources that much above saturation (about vdd - 0.6 V).
+* 0.8u/1u against ~40 uA in 3u/0.13u at mid code): vbc = 0.34 V at tt puts the cascodes' sources
+* 0.17 V below vdd at mid code (block run), so the unit sources keep their saturation; the
+* cascodes themselves then run near triode (design notes 10, open).
 XMP1 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
 XMN2 vbc ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1
 * RC filters from the diodes to the mirror gates: they keep reference noise and the latch's and

@@ -15,9 +15,9 @@ XMI1N isob iso vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMI2P shortb short vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2N shortb short vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Series TGs: PMOS 16u/0.13u (Vsg 0.8 V at the 0.8 V common mode), NMOS 4u/0.13u: ~300 ohm at
-* tt, ~400 ohm at ss_cold. 8u/2u gave 610/800 ohm and, with the preamp's input capacitance, an
-* input pole that held the preamp's bandwidth to 1.6 GHz (docs/design-notes.md); the price is
-* ~30 fF a side instead of the plan's 20 fF.
+* tt, ~400 ohm at ss_cold (estimates: half the 610/800 ohm measured at 8u/2u, which with the
+* preamp's input capacitance held its bandwidth to 1.6 GHz, docs/design-notes.md); the price
+* is ~30 fF a side instead of the plan's 20 fF.
 XSP1 inp iso gp vdd sg13_lv_pmos w=16u l=0.13u ng=8
 XSN1 inp isob gp vss sg13_lv_nmos w=4u l=0.13u ng=2
 XSP2 inn iso gn vdd sg13_lv_pmos w=16u l=0.13u ng=8
@@ -25,7 +25,8 @@ XSN2 inn isob gn vss sg13_lv_nmos w=4u l=0.13u ng=2
 * Charge-injection dummies on the gate side (half the switch, source and drain on gp or gn), driven
 * by the opposite phase: when iso rises, the PMOS switches' channel charge and gate overlap push
 * gp/gn up by ~0.18 V (seen in the startup bench: held common mode ~1.0 V instead of 0.8 V); the
-* dummies take that charge back. Both are off while slicing (only overlap and junction left).
+* dummies take that charge back (tt: 5.8 mV left; ff_hot: 28.9 mV, open). Both are off while
+* slicing (only overlap and junction left).
 XDP1 gp isob gp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XDN1 gp iso gp vss sg13_lv_nmos w=2u l=0.13u ng=1
 XDP2 gn isob gn vdd sg13_lv_pmos w=8u l=0.13u ng=4
