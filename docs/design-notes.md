@@ -170,3 +170,12 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   metastable point is set by Vtn + |Vtp| against 1.08 V, and wider or longer devices added
   capacitance in proportion to the gm they gained. Meeting R5 there needs more gain ahead of the
   latch or another latch structure; the delay row at ss_cold and ss_hot stays on signoff/pending.
+
+## Checks on the schematics
+- Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
+  are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
+  run: as 1.02 pm^2 and ad 0.57 pm^2 with its shared drain. No device here sets them by hand.
+- Wire loads: every block carries capacitors named Cw_<net>, marked as estimates; they go when
+  the block is drawn and extracted.
+- No m= on a subcircuit of the project's own; the DAC's units are repeated instances, typed out
+  by cells/trimdac_gen.py (make netlists fails if cells/trimdac.spice is stale).
