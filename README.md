@@ -74,9 +74,10 @@ first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
 | second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
 | latch_memory (project, review case S1, 16 samples) | <= 0.2 mV | - | 0.025 mV | met |
 
-The verdict of that run was SIGNOFF FAIL before signoff/pending was written; with the pending
-list every failing item is listed, so the verdict is SIGNOFF OPEN (the CI run of this commit
-prints it). Not signed off.
+The verdict of that run was SIGNOFF FAIL before signoff/pending was written. The CI run
+(`bash .ci/run` in a fresh clone with an empty HOME, commit ed42920, 2026-12-25 10:38 UTC) gave
+the same figures to the last digit, 89 passed tests and the last line `SIGNOFF OPEN`: every
+failing item stands in signoff/pending. Not signed off.
 
 ## Commands
 

@@ -129,6 +129,8 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   wall, 147.5 CPU-minutes (80 residual runs, 9 startup runs, 5 corners of the other six decks);
   the project's own tests (`make check`, 89 tests) 21 s. On a 2-core machine the same run would,
   by 147.5 CPU-minutes over 2 cores, take about 75 minutes (an estimate, not run), inside CI's 120.
+- the whole CI (`bash .ci/run` in a fresh clone, empty HOME, commit ed42920): 20 min 32 s wall,
+  147.2 CPU-minutes; the sign-off figures equal those of the run above.
 
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
