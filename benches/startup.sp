@@ -8,9 +8,9 @@ startup: whole slicer on transistors with cal_ctrl in d_cosim; calibrate, slice 
 *  - upstream PRBS7 data at +/-100 mV arrives all the time until cal_done (the series switches
 *    must keep it off the preamp during the search), then +/-10 mV at 1.25 Gb/s is sliced.
 *  - 80 decisions are compared from 4 cycles after cal_done: the input bit at rising edge k (read
-*    at the edge) against dout 20 ps before edge k+1 (dout is held through the precharge), each
-*    read with meas ... find ... at= into a value cleared first; then rst_n falls again for 3 ns,
-*    and a second calibration must finish (finding R8).
+*    just after the edge) against dout 780 ps later, just before edge k+1 (dout is held through
+*    the precharge), each read with meas ... find ... at= into a value cleared first; then rst_n
+*    falls again for 3 ns, and a second calibration must finish (finding R8).
 * Prints cal_cycles (625 MHz cycles from rst_n rising to cal_done rising), code, errors (only if at
 * least 64 bits were compared), cm_start_mv / cm_end_mv (held preamp-input common mode less vcm, at
 * the search's start and end, magnitude), cal2_cycles and code2 (second calibration).
