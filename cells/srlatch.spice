@@ -6,8 +6,8 @@
 *        vdd vss
 * Matched input inverters with a lockout pair, a cross-coupled NAND2 SR latch (set from sb,
 * reset from rb), and an output stage driven straight from the inputs: dout rises when sb falls
-* and falls when lpb rises, one gate earlier on the falling edge than nand(sb, qb); a clocked
-* keeper from qb holds dout through the precharge. lnb carries dummy gates equal to what lpb
+* and falls when lpb rises, one gate earlier on the falling edge than nand(sb, qb); a keeper
+* from qb, cut off while either driver is on, holds dout through the precharge. lnb carries dummy gates equal to what lpb
 * drives, so the loads of lp and ln, and the lockout pair's balance, don't depend on the side.
 .subckt srlatch lp ln dout vdd vss
 * matched input inverters: high switching threshold (strong PMOS) so they trip while the falling

@@ -8,9 +8,10 @@
 *        vdd vss
 * Budget (architecture, R5): offset sigma <= 12 mV; about 6 fF input per side; resolves 1 mV
 * within the 400 ps clock-high phase at ss_cold and ss_hot; <= 0.3 mW at 1.25 GHz.
-* Block runs (with cells/srlatch.spice, 1.9 kohm/20 fF source, 40 mV at the latch):
-* clk to dout 459 ps ss_cold, 471 ss_hot, 283 tt, 212 ff_hot; smallest input resolved in the
-* clock-high phase 10 mV ss_cold, 3 mV ss_hot, 0.5 mV tt and ff_hot. Misses R5 at the slow corners.
+* benches/latch_block.sp (with cells/srlatch.spice, 1.9 kohm source, 0.78 V common mode, 40 mV at
+* the latch; signoff sim on commit dc7e701): clk to dout 292 ps tt, 450 ss_cold, 462 ss_hot, 202
+* ff_cold, 222 ff_hot; +/-1 mV resolved at tt and ff, not at ss_cold or ss_hot. Whole slicer
+* (delay bench, sign-off run 1624b78): 284 ps tt, 449 ss_cold, 477 ss_hot. Misses R5 at ss.
 * The kit's lv devices show a strong reverse short-channel effect: at ss, -40 C the NMOS
 * constant-current Vt is 0.50 V at L = 0.13 um, 0.42 at 0.2, 0.38 at 0.3 (PMOS 0.51, 0.48, 0.46).
 .subckt strongarm op on clk lp ln vdd vss

@@ -2,7 +2,10 @@
 
 Each design failure met while building scout-slicer, with its cause and its fix. Figures name the
 run that made them; "block run" means a short ngspice deck on one or two blocks outside the
-sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads).
+sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads). Those decks
+were scratch decks and are not committed, so their figures can't be rerun from this repository;
+benches/latch_block.sp is the one committed block deck. Figures that a committed bench makes
+name the run (signoff sim or the sign-off run, with its commit).
 
 ## 1. Preamplifier bandwidth held by the input switch and the pair's input capacitance
 - Seen: block run, tt, preamp + trim DAC + input switches, 100 ohm source, 6 fF latch load:
@@ -83,7 +86,7 @@ sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads)
   resizings moved this by tens of ps only. tt: 357 ps, 1 mV resolved; ff_hot 269 ps.
   Open: the delay row at ss_cold and ss_hot (signoff/pending), and the dead band it implies for
   the residual at the slow corners.
-- Latch offset estimate (8 mismatch seeds, tt, slow ramp): sigma ~10.6 mV, of which the input
+- Latch offset estimate (block run, 8 mismatch seeds, tt, slow ramp; not a committed bench): sigma ~10.6 mV, of which the input
   pair alone ~6.4 mV; input capacitance 3.2 fF a side in precharge, 7.9 fF once resolved.
 - Tool traps: a MOS with w=0 crashes ngspice (exit 139); with -r rawfile in batch mode .meas
   prints nothing.
@@ -166,7 +169,10 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   while either driver is on, and dummy gates on lnb equal to lpb's extra load (without them the
   lockout pair favoured one side and 2 mV inputs were lost at tt and ff_hot). delay_ps (signoff
   sim of the delay bench, whole slicer): 284 tt, 449 ss_cold, 477 ss_hot, 186 ff_cold, 215 ff_hot
-  (first cut: 366, 588, 604, 242, 276). Latch offset estimate, 8 seeds at tt: sigma ~9.7 mV.
+  (first cut: 366, 588, 604, 242, 276). Latch offset estimate (block run, 8 seeds at tt, not a
+  committed bench): sigma ~9.7 mV. benches/latch_block.sp (signoff sim, commit dc7e701):
+  lat_delay_ps 292 tt, 450 ss_cold, 462 ss_hot, 202 ff_cold, 222 ff_hot; resolves +/-1 mV at
+  tt and ff only; StrongARM 189 uW and SR latch 69 uW at tt.
 - Still open: the slow corners. No sizing of this structure resolved 1 mV at the latch within the
   clock-high phase at ss_cold (10 mV) or ss_hot (3 mV): the regeneration time constant at the
   metastable point is set by Vtn + |Vtp| against 1.08 V, and wider or longer devices added
