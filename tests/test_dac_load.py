@@ -1,0 +1,70 @@
+"""Tests of the dac_load bench (benches/dac_load.sp): its admittance arithmetic and its choice of
+the worse output, on stand-in cells of known R and C (tests/cases/dac_load_standin.spice), and its
+failure when the DAC is missing. Each run is a plain ngspice deck of a second or less.
+
+Known answers: a DAC of 10 fF and 20 kohm at op and 6 fF and 40 kohm at on gives c_op_ff 10,
+r_op_kohm 20, c_on_ff 6, r_on_kohm 40, c_ff 10 (the larger), r_kohm 20 (the smaller); swapped
+between the outputs, the per-output figures swap and the worse ones stay. The stand-in's outputs
+sit at 0.90 V (op) and 0.85 V (on), which the bench must read from X1. Tolerances are 1 %, far
+below a factor of 2 or a swapped sign.
+"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "dac_load.sp"
+STANDIN = ROOT / "tests" / "cases" / "dac_load_standin.spice"
+
+
+def run_bench(tmp_path, rop, cop, ron, con, drop_dac=False):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing: the dac_load tests can't run")
+    standin = STANDIN.read_text()
+    if drop_dac:
+        standin = re.sub(r"\.subckt trimdac.*?\.ends trimdac\n", "", standin, flags=re.S)
+    body = BENCH.read_text().replace(".include cells/slicer_analog.spice", standin)
+    header = (f".param vdd=1.2\n.param vcm=0.8\n.temp 27\n"
+              f".param rop={rop} cop={cop} ron={ron} con={con}\n")
+    lines = body.splitlines(keepends=True)
+    deck = lines[0] + header + "".join(lines[1:])
+    path = tmp_path / "dac_load.sp"
+    path.write_text(deck)
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=120)
+    figs = {}
+    for line in out.stdout.splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    return out.returncode, figs
+
+
+def close(a, b, rel=0.01):
+    return abs(a - b) <= rel * abs(b)
+
+
+def test_known_answer(tmp_path):
+    rc, f = run_bench(tmp_path, "20k", "10f", "40k", "6f")
+    assert rc == 0
+    assert close(f["vop_v"], 0.90) and close(f["von_v"], 0.85)
+    assert close(f["c_op_ff"], 10) and close(f["r_op_kohm"], 20)
+    assert close(f["c_on_ff"], 6) and close(f["r_on_kohm"], 40)
+    assert close(f["c_ff"], 10) and close(f["r_kohm"], 20)
+
+
+def test_worse_output_swapped(tmp_path):
+    rc, f = run_bench(tmp_path, "40k", "6f", "20k", "10f")
+    assert rc == 0
+    assert close(f["c_op_ff"], 6) and close(f["r_op_kohm"], 40)
+    assert close(f["c_on_ff"], 10) and close(f["r_on_kohm"], 20)
+    assert close(f["c_ff"], 10) and close(f["r_kohm"], 20)
+
+
+def test_missing_dac_fails(tmp_path):
+    rc, f = run_bench(tmp_path, "20k", "10f", "40k", "6f", drop_dac=True)
+    assert "c_ff" not in f and "r_kohm" not in f

@@ -39,7 +39,7 @@ typical-corner function and calibration time are met; what is not met or not bui
 | cells/srlatch.spice | matched input buffers, NAND SR latch, output driver |
 | cells/slicer_analog.spice | joins the six blocks |
 | rtl/cal_ctrl.sv | calibration logic (synthesisable SystemVerilog) |
-| benches/ | one plain ngspice deck a figure (preamp_ac, delay, headroom, power, noise, trim, startup) and the residual command bench (benches/residual/) |
+| benches/ | one plain ngspice deck a figure (preamp_ac, delay, headroom, power, noise, trim, startup, dac_load), the block deck latch_block, and the residual command bench (benches/residual/) |
 | signoff/ | the sign-off configuration (scout_slicer.toml), the locked limits (copies) and the pending list |
 | docs/ | design notes (failures met, cause and fix), the design review table |
 
@@ -49,6 +49,9 @@ Figures from the sign-off run `signoff run signoff/scout_slicer.toml -j 8` of 20
 10:16 UTC, on commit 1624b78 (the circuit, benches and rows as committed here); every figure is
 **schematic** (pre-layout, estimated wire loads; no model, no extraction yet). Worst corner
 first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
+The two dac_load rows came later: their figures are from `signoff sim signoff/scout_slicer.toml
+dac_load --corner C` at each corner, on the commit that added benches/dac_load.sp (the circuit
+is that of 1624b78).
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -73,6 +76,8 @@ first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
 | held_cm_start / held_cm_end (project, R4) | <= 20 mV | 28.9 / 29.0 mV (ff_hot) | 5.8 / 5.4 mV | open |
 | second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
 | latch_memory (project, review case S1, 16 samples) | <= 0.2 mV | - | 0.025 mV | met |
+| dac_load_cap (project, review case S2) | <= 5 fF | 12.67 fF (ff_hot) | 7.60 fF | open |
+| dac_load_shunt (project, review case S2) | >= 18 kohm | 4.46 kohm (ff_hot) | 8.25 kohm | open |
 
 The verdict of that run was SIGNOFF FAIL before signoff/pending was written. The CI run
 (`bash .ci/run` in a fresh clone with an empty HOME, commit ed42920, 2026-12-25 10:38 UTC) gave

@@ -179,6 +179,43 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   capacitance in proportion to the gm they gained. Meeting R5 there needs more gain ahead of the
   latch or another latch structure; the delay row at ss_cold and ss_hot stays on signoff/pending.
 
+## 13. The trim DAC's load on the preamp outputs (second review, case S2)
+- Seen: benches/dac_load.sp (`signoff sim ... dac_load` at each corner, on the commit that added
+  it; circuit as in the sign-off run 1624b78): at 2 GHz in slicing at code 32 the DAC adds
+  7.60 fF and a shunt of 8.25 kohm to each preamp output at tt, 12.67 fF and 4.46 kohm at
+  ff_hot, 5.25 fF and 17.06 kohm at ss_cold. A block run at each corner with the DAC replaced by
+  two ideal 39.4 uA sources (the preamp_ac and trim decks of this repository, scratch copy, not
+  committed) gave bw 2.60 GHz at tt, 2.18 at ss_cold, 3.11 at ff_hot (gain 3.59, 4.13, 3.05):
+  the DAC takes 0.3 to 1.7 GHz of the bandwidth, and 0.06 of the gain at ff_hot.
+- Cause: the case's 50 fF (triode switches showing the units' drains) does not reach op/on here,
+  since one common-gate cascode a side stands between the switches and the output (note 2). But
+  vdd - v(op) is 0.31-0.32 V at every corner, and a unit source (PSP's Vdsat 0.12-0.19 V), a
+  switch (~25 mV) and the cascode (Vdsat 0.19-0.31 V, 3u/0.13u at ~40 uA) do not fit in it: the
+  operating point at code 32 (block run) has the cascode 99 mV short of saturation at tt and
+  202 mV at ff_hot (gm/gds 1.9 and 0.7), and the unit sources 36 mV short at ss_cold (hence the
+  0.745 mV step there, note 10). A cascode in triode shows its source node's ~70 fF through its
+  own low output resistance, a series R-C that at 2 GHz is mostly the shunt above.
+- Tried (block runs, the same scratch decks): first wider cascodes on the bias block's vbc
+  (8u/0.13u, 12u/0.13u, 12u/0.3u): the lower Vsg pulled xp down, the units saturated (step
+  0.96-0.99 mV at ss_cold) and the cascodes went deeper into triode (bw 0.85-1.18 GHz at tt).
+  Then, at tt, the cascodes' gate on an ideal source swept 0.20-0.65 V: units 2u/1u, 4u/1u and
+  8u/1u; cascodes 8u/0.3u, 8u/0.5u, 16u/0.3u and 16u/0.5u; switches at 0.125 and 0.25 um a
+  unit. A gate level
+  that saturates the cascodes starves the units, and the reverse: with 8u/1u units and 8u/0.3u
+  cascodes, 0.50 V gave bw 2.10 GHz and step 0.94 mV, 0.55 V gave 2.20 GHz and 0.75 mV; with
+  16u/0.3u cascodes (saturated at a lower drop, more drain capacitance) 0.60 V gave 2.01 GHz
+  and 0.87 mV. The tt step must be ~1.1 mV for 0.80 mV at ss_cold, and tt is not the worst
+  bandwidth corner; so no point of this sweep meets both rows, and ff_hot (cascode Vdsat
+  0.31 V) is further off. With vbc from the bias block's diode (L = 0.5u, tracking the
+  cascodes' length), 4u/1u units and 8u/0.5u cascodes: bw 1.51 GHz at tt, 1.48 at ff_hot, step
+  0.85 mV at ss_cold.
+- Not fixed: the DAC's three saturation voltages need more room at the outputs than the preamp
+  leaves (a lower Id*R_L with the pair at a higher gm/Id, which moves the input pole behind the
+  input switch, the latch's common mode at ss_cold and the gain at ff_hot); that is a redesign of
+  the preamp and the DAC together. This is the third recorded attempt on preamp_bw (notes 2, 10
+  and this one); preamp_bw, dac_load_cap and dac_load_shunt stay on signoff/pending with their
+  figures, and the circuit is unchanged.
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
