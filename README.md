@@ -46,12 +46,14 @@ typical-corner function and calibration time are met; what is not met or not bui
 ## Results
 
 Figures from the sign-off run `signoff run signoff/scout_slicer.toml -j 8` of 2026-12-25,
-10:16 UTC, on commit 1624b78 (the circuit, benches and rows as committed here); every figure is
+10:16 UTC, on commit 1624b78 (the circuit and benches as committed here); every figure is
 **schematic** (pre-layout, estimated wire loads; no model, no extraction yet). Worst corner
-first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
-The two dac_load rows came later: their figures are from `signoff sim signoff/scout_slicer.toml
-dac_load --corner C` at each corner, on the commit that added benches/dac_load.sp (the circuit
-is that of 1624b78).
+first, tt beside it. Status: met, or open (on signoff/pending, with its reason). Three rows
+differ from that run. latch_memory was judged at tt alone there (a row with samples and no
+corners is); it now names the residual row's five corners, and its figures away from tt are
+those that the residual bench printed in the CI run of commit 89778a4 (the same circuit). The
+two dac_load rows came later: their figures are from `signoff sim signoff/scout_slicer.toml
+dac_load --corner C` at each corner on commit 89778a4, and its CI run gave the same.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -75,7 +77,7 @@ is that of 1624b78).
 | function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | met |
 | held_cm_start / held_cm_end (project, R4) | <= 20 mV | 28.9 / 29.0 mV (ff_hot) | 5.8 / 5.4 mV | open |
 | second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
-| latch_memory (project, review case S1, 16 samples) | <= 0.2 mV | - | 0.025 mV | met |
+| latch_memory (project, review case S1, 16 samples a corner) | <= 0.2 mV | 2.18 mV (ss_cold), 0.95 mV (ss_hot), one sample measured at each; 0.10 mV (ff_hot) | 0.025 mV | open |
 | dac_load_cap (project, review case S2) | <= 5 fF | 12.67 fF (ff_hot) | 7.60 fF | open |
 | dac_load_shunt (project, review case S2) | >= 18 kohm | 4.46 kohm (ff_hot) | 8.25 kohm | open |
 
