@@ -134,6 +134,8 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   by 147.5 CPU-minutes over 2 cores, take about 75 minutes (an estimate, not run), inside CI's 120.
 - the whole CI (`bash .ci/run` in a fresh clone, empty HOME, commit ed42920): 20 min 32 s wall,
   147.2 CPU-minutes; the sign-off figures equal those of the run above.
+- the whole CI of commit 89778a4 (the dac_load bench added; same circuit): 17 min 42 s wall,
+  128.0 CPU-minutes, 92 tests; the sign-off figures equal those of the run above.
 
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with

@@ -22,5 +22,5 @@ says so plainly.
 | R11 | CI time rested on untimed guesses | one residual sample and one startup run at tt timed first; the whole sign-off run timed | residual sample 60-94 s, startup run 5 min 22 s, whole sign-off run 20 min 22 s on 8 cores | design notes, "Timing" |
 | R12 | Beta term and latch term of the offset budget | untrimmed_offset stretch row (sigma over 16 samples at each corner) | sigma 4.57 mV at tt, 4.79 ff_cold, 6.64 ff_hot (ss corners not measured), against the plan's 4.8 / 5.3 mV | sign-off run |
 | R13 | Series switch: ~500 ohm and ~20 fF a side at ss_cold | preamp_ac has the real switch and a 100 ohm source in front | 8u/2u measured 610/800 ohm (tt/ss_cold); now 16u/4u, ~30 fF a side; preamp_bw 1.83 GHz at tt: open | block run; sign-off run |
-| S1 | The SR latch's stored bit shifts the StrongARM threshold | cells/srlatch.spice buffers lp and ln with matched inverters (same state in precharge whatever dout); the residual bench measures each threshold with dout preset to 0 and to 1, reports the worse (tests/test_residual.py, each preset the worse in turn) and prints the shift (project row latch_memory, <= 0.2 mV, 16 samples at each of the residual row's five corners) | shift 0.025 mV worst of 16 at tt, 0.05 at ff_cold, 0.10 at ff_hot: fixed there; 2.18 mV at ss_cold and 0.95 mV at ss_hot in the one sample measured at each: open at the slow corners, where an undecided evaluation (the dead band of R5) leaves the SR latch holding its last bit; latch_memory on signoff/pending | sign-off run; tests |
+| S1 | The SR latch's stored bit shifts the StrongARM threshold | cells/srlatch.spice buffers lp and ln with matched inverters (same state in precharge whatever dout); the residual bench measures each threshold with dout preset to 0 and to 1, reports the worse (tests/test_residual.py, each preset the worse in turn) and prints the shift (project row latch_memory, <= 0.2 mV, 16 samples at each of the residual row's five corners) | shift 0.025 mV worst of 16 at tt, 0.05 at ff_cold, 0.10 at ff_hot: fixed there; 2.18 mV at ss_cold and 0.95 mV at ss_hot in the one sample measured at each: open at the slow corners, where an undecided evaluation (the dead band of R5) leaves the SR latch holding its last bit; latch_memory on signoff/pending | sign-off run (tt); the residual bench in the CI run of commit 89778a4 (other corners); tests |
 | S2 | The trim DAC loads each preamp output with ~50 fF | benches/dac_load.sp: the DAC's admittance at op and on at 2 GHz, in slicing at code 32, every corner (project rows dac_load_cap <= 5 fF, the plan's budget, and dac_load_shunt >= 18 kohm); tests/test_dac_load.py checks its arithmetic on known R and C; block runs of the cascode gate and sizes (design notes 13) | the case's mechanism does not reach op/on: the common-gate cascode a side (design notes 2) holds the DAC to 5.25-12.67 fF; but the cascodes run near triode in the 0.31 V left above the outputs, so the DAC shows a shunt of 4.46 kohm (ff_hot) to 17.06 kohm (ss_cold), which takes most of the preamp's missing bandwidth (ideal DAC: 2.18-3.11 GHz). Open: dac_load_cap, dac_load_shunt and preamp_bw on signoff/pending, after three recorded attempts | signoff sim of dac_load at each corner; block runs; tests |
