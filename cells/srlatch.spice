@@ -7,8 +7,11 @@
 * Matched input inverters with a lockout pair, a cross-coupled NAND2 SR latch (set from sb,
 * reset from rb), and an output stage driven straight from the inputs: dout rises when sb falls
 * and falls when lpb rises, one gate earlier on the falling edge than nand(sb, qb); a keeper
-* from qb, cut off while either driver is on, holds dout through the precharge. lnb carries dummy gates equal to what lpb
-* drives, so the loads of lp and ln, and the lockout pair's balance, don't depend on the side.
+* from qb, cut off while either driver is on, holds dout through the precharge. lnb carries
+* dummy gates equal to what lpb drives, so the loads of lp and ln, and the lockout pair's
+* balance, don't depend on the side.
+* Budget (architecture): <= 50 ps lp/ln to dout; holds dout through the precharge. Not measured
+* on its own: benches/latch_block.sp gives clk to dout through the StrongARM and this latch.
 .subckt srlatch lp ln dout vdd vss
 * matched input inverters: high switching threshold (strong PMOS) so they trip while the falling
 * output is still ~0.5 V; at ss_cold the 0.4/0.6 um pair tripped only near 0.1 V (~100 ps later)

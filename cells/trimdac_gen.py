@@ -33,7 +33,8 @@ def driver(prefix, ctl, lines):
     xn when ctl = 0. Two minimum inverters: the controls are static while slicing."""
     a, b = f"ga{prefix}", f"gb{prefix}"
     lines += [
-        f"* drivers of {prefix}: {a} = not {ctl} (switch into xp on when {ctl} = 1), {b} = not {a}",
+        f"* drivers of {prefix}: {a} = not {ctl} (switch into xp on when {ctl} = 1), {b} = not {a};",
+        "* minimum inverters: the code is static while slicing, and a switch gate is < 10 fF",
         f"XD{prefix}1P {a} {ctl} vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1",
         f"XD{prefix}1N {a} {ctl} vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1",
         f"XD{prefix}2P {b} {a} vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1",
@@ -69,7 +70,7 @@ def main():
         for i in range(n):
             out.append(f"XU{k}_{i} s{k} vbp vdd vdd sg13_lv_pmos {UNIT}")
         a, b = driver(str(k), f"t{k}", out)
-        out.append(switch(f"SA{k}", "xp", a, f"s{k}", n) + f" ; into op when t{k} = 1")
+        out.append(switch(f"SA{k}", "xp", a, f"s{k}", n) + f" ; into op when t{k} = 1; 0.125 um a unit, ~26 mV across at mid code, tt")
         out.append(switch(f"SB{k}", "xn", b, f"s{k}", n) + f" ; into on when t{k} = 0")
     out.append("* rounding cell: two unit sources in series (a 2u/2u device) give ~I_u/2")
     out.append(f"XUH_0 sh0 vbp vdd vdd sg13_lv_pmos {UNIT}")
@@ -77,7 +78,8 @@ def main():
     a, b = driver("h", "half", out)
     out.append(switch("SAH", "xp", a, "sh", 0.5) + " ; into op when half = 1")
     out.append(switch("SBH", "xn", b, "sh", 0.5) + " ; into on when half = 0")
-    out.append("* cascodes")
+    out.append("* cascodes, one a side: 3u/0.13u; wider ones (6u-10u) added more drain capacitance on op/on")
+    out.append("* than they gained (design notes 2); near triode at mid code (design notes 10, 13, open)")
     out.append(f"XCP op vbc xp vdd sg13_lv_pmos {CASC}")
     out.append(f"XCN on vbc xn vdd sg13_lv_pmos {CASC}")
     out.append("* Estimated wire loads (estimates until the block is drawn and extracted).")

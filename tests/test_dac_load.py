@@ -4,7 +4,8 @@ failure when the DAC is missing. Each run is a plain ngspice deck of a second or
 
 Known answers: a DAC of 10 fF and 20 kohm at op and 6 fF and 40 kohm at on gives c_op_ff 10,
 r_op_kohm 20, c_on_ff 6, r_on_kohm 40, c_ff 10 (the larger), r_kohm 20 (the smaller); swapped
-between the outputs, the per-output figures swap and the worse ones stay. The stand-in's outputs
+between the outputs, the per-output figures swap and the worse ones stay; with the larger C on op
+and the smaller R on on, the worse figures come one from each output. The stand-in's outputs
 sit at 0.90 V (op) and 0.85 V (on), which the bench must read from X1. Tolerances are 1 %, far
 below a factor of 2 or a swapped sign.
 """
@@ -48,23 +49,29 @@ def close(a, b, rel=0.01):
     return abs(a - b) <= rel * abs(b)
 
 
-def test_known_answer(tmp_path):
-    rc, f = run_bench(tmp_path, "20k", "10f", "40k", "6f")
+# (rop, cop, ron, con) and the figures expected: each output's own, then the worse of the two.
+# The third case puts the larger capacitance on op and the smaller resistance on on, so that the
+# two worse figures must come from different outputs.
+CASES = [
+    (("20k", "10f", "40k", "6f"), dict(c_op_ff=10, r_op_kohm=20, c_on_ff=6, r_on_kohm=40,
+                                       c_ff=10, r_kohm=20)),
+    (("40k", "6f", "20k", "10f"), dict(c_op_ff=6, r_op_kohm=40, c_on_ff=10, r_on_kohm=20,
+                                       c_ff=10, r_kohm=20)),
+    (("40k", "10f", "20k", "6f"), dict(c_op_ff=10, r_op_kohm=40, c_on_ff=6, r_on_kohm=20,
+                                       c_ff=10, r_kohm=20)),
+]
+
+
+@pytest.mark.parametrize("dac, want", CASES, ids=["op_worse", "on_worse", "split"])
+def test_known_answer(tmp_path, dac, want):
+    rc, f = run_bench(tmp_path, *dac)
     assert rc == 0
     assert close(f["vop_v"], 0.90) and close(f["von_v"], 0.85)
-    assert close(f["c_op_ff"], 10) and close(f["r_op_kohm"], 20)
-    assert close(f["c_on_ff"], 6) and close(f["r_on_kohm"], 40)
-    assert close(f["c_ff"], 10) and close(f["r_kohm"], 20)
-
-
-def test_worse_output_swapped(tmp_path):
-    rc, f = run_bench(tmp_path, "40k", "6f", "20k", "10f")
-    assert rc == 0
-    assert close(f["c_op_ff"], 6) and close(f["r_op_kohm"], 40)
-    assert close(f["c_on_ff"], 10) and close(f["r_on_kohm"], 20)
-    assert close(f["c_ff"], 10) and close(f["r_kohm"], 20)
+    for name, value in want.items():
+        assert close(f[name], value), (name, f.get(name), value)
 
 
 def test_missing_dac_fails(tmp_path):
     rc, f = run_bench(tmp_path, "20k", "10f", "40k", "6f", drop_dac=True)
+    assert rc != 0
     assert "c_ff" not in f and "r_kohm" not in f
