@@ -31,7 +31,7 @@ Rclk clks clk 50
 .model abr adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model dbr dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=30p t_fall=30p
 .model dbr1 dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=30p t_fall=30p
-.model top d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/startup_top.vvp"]
+.model top d_cosim simulation="ivlng" sim_args=["startup_top.vvp"]
 Ain [clk rst_a dout] [dclk drstn ddout] abr
 Atop [dclk drstn ddout] [dshort diso dhalf dt5 dt4 dt3 dt2 dt1 dt0 ddone ddata dbig drst] top
 * cal_ctrl's outputs to the slicer's control pins, 30 ps edges
@@ -59,6 +59,9 @@ Cdout dout 0 10f
 .ic v(x1.gp)=0 v(x1.gn)=0
 
 .control
+* d_cosim takes the image by a name relative to the run folder: ngspice lowercases a model's
+* sim_args, so an absolute path with a capital letter is not found
+shell ln -sf $ROOT/build/sim/startup_top.vvp startup_top.vvp
 save v(clk) v(dout) v(done_a) v(rst_a) v(iso) v(short) v(code) v(data_a) v(x1.gp) v(x1.gn) v(cmref) v(vdd)
 tran 5p 305n
 meas tran trst1 when v(rst_a)=0.5 rise=1

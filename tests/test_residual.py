@@ -124,6 +124,16 @@ def test_positive_offset(tmp_path):
     assert figs["residual_mv"] == pytest.approx(0.22, abs=TOL)
 
 
+def test_run_folder_with_capitals(tmp_path):
+    """A run folder whose path holds capitals, as a user's checkout or --out folder may."""
+    folder = tmp_path / "Signoff" / "ResidualRun"
+    folder.mkdir(parents=True)
+    proc, figs = run_bench(folder, standin(folder, 4.30))
+    assert proc.returncode == 0, proc.stderr
+    assert figs["code"] == 27
+    assert figs["residual_mv"] == pytest.approx(0.22, abs=TOL)
+
+
 def test_negative_offset(tmp_path):
     proc, figs = run_bench(tmp_path, standin(tmp_path, -6.5))
     assert proc.returncode == 0, proc.stderr

@@ -57,6 +57,7 @@ PHASE1 = {"vos32": (32, 0), "vos31": (31, 0), "vos33": (33, 0), "vos34": (34, 0)
           "vos36": (36, 0), "vos40": (40, 0), "vos48": (48, 0), "vos32h": (32, 1)}
 PHASE2 = {"res_p0": 0, "res_p1": 1}
 
+VVP_NAME = "bisect_ctl.vvp"
 RESULTS = "residual_results.txt"
 CODE = "residual_code.txt"
 PICK = "residual_pick.txt"
@@ -255,7 +256,9 @@ def run():
             raise BenchError("missing %s" % TOP)
         top = ".include %s" % os.path.abspath(TOP)
 
-    vvp = os.path.join(rundir, "bisect_ctl.vvp")
+    # d_cosim gets the image's name relative to the run folder: ngspice lowercases the whole
+    # path of a model's sim_args, so an absolute path with a capital letter is not found
+    vvp = os.path.join(rundir, VVP_NAME)
     cmd = ["iverilog", "-g2012", "-o", vvp]
     cmd += ["-Pbisect_ctl.%s=%d" % kv for kv in CTL.items()]
     comp = subprocess.run(cmd + [CONTROLLER], capture_output=True, text=True)
@@ -266,7 +269,7 @@ def run():
         f.write(spiceinit())
     with open(TEMPLATE) as f:
         deck = f.read()
-    fill = {"HEADER": header, "NETLIST": netlist, "TOP_INCLUDE": top, "VVP": vvp,
+    fill = {"HEADER": header, "NETLIST": netlist, "TOP_INCLUDE": top, "VVP": VVP_NAME,
             "LSB": repr(LSB_V), "TSTEP": TSTEP, "RELTOL": RELTOL,
             "DELAY": "%dp" % COSIM_DELAY_PS, "TSTOP": "%dp" % tstop_ps(),
             "PICK_CMD": "%s %s --pick %s" % (sys.executable, os.path.abspath(__file__), rundir)}
