@@ -1,11 +1,9 @@
-# scout-slicer: build and test targets. 'make check' runs the project's own tests; 'make signoff'
-# runs the sign-off tool on the configuration (CI runs both, see .ci/run and README.md).
 SIM := build/sim
 PYTHON ?= python3
 
-.PHONY: all sim netlists check signoff test startup-tt clean
+.PHONY: all sim netlists check signoff test startup-tt crossings clean gds rules layout-png
 
-all: netlists sim
+all: netlists sim gds
 
 # Icarus images that the d_cosim benches load ($ROOT/build/sim/*.vvp)
 sim: $(SIM)/cal_ctrl.vvp $(SIM)/startup_top.vvp
@@ -24,10 +22,13 @@ netlists:
 	$(PYTHON) cells/trimdac_gen.py > build/trimdac.spice.new
 	cmp build/trimdac.spice.new cells/trimdac.spice
 
-check: all
+check: all rules
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the whole slicer last
 signoff: all
+	signoff run signoff/preamp.toml
+	signoff run signoff/strongarm.toml
 	signoff run signoff/scout_slicer.toml
 
 # The README's test command (CI runs it): the project's own tests, then the sign-off run.
@@ -36,6 +37,33 @@ test: check signoff
 # The whole-circuit calibration and slicing at typical (one run, prints its figures)
 startup-tt: all
 	signoff sim signoff/scout_slicer.toml startup --corner tt
+
+# Drawn core from the kit's PCells; the GDS stays in build/gds and is never committed
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/preamp.gds build/gds/strongarm.gds
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r $< -rd output=$@
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+rules: gds
+	$(PYTHON) layout/rules.py $(GDS)
+
+# The layout pictures in doc/ (committed; remade by hand after a layout change)
+layout-png: gds
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
+
+# Each block's shortest benches at the crossings of the ranges, once, outside CI
+CROSS_BENCHES := preamp_ac trim headroom dac_load delay latch_block held
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ss_hot --at vdd=1.32 --out build/crossings/ss_hot_1v32
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner tt_wcs,tt_bcs,ss_bcs,ff_wcs --out build/crossings/passives
 
 clean:
 	rm -rf build
