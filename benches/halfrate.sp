@@ -53,7 +53,7 @@ Cdout2 dout2 0 10f
 
 .control
 save v(clk) v(clkb) v(data) v(dout1) v(dout2) v(vdd)
-tran 5p 106n
+tran 5p 107.5n
 meas tran vddv find v(vdd) at=1n
 * the bit on the pins at each rising edge (edge k of clk at 0.4 + 0.8 k ns, of clkb 0.4 ns later)
 * against that slicer's dout 780 ps later, just before its next edge; edges from 10 ns on

@@ -1,22 +1,13 @@
 preamp_ac: preamp DC gain and -3 dB bandwidth, loaded by the StrongARM latch and the trim DAC
-* The preamp inside slicer_analog, in slicing mode (iso = 0, short = 0), trim code 32 with the
-* rounding cell in its final position (half = 1). One ac source drives the inputs differentially
-* through 100 ohm a side and the real series switches; the preamp is loaded by the real latch, DAC
-* and wires. The clock is static: the latch's input capacitance differs between precharge (clk low)
-* and evaluation (clk high, latch decided), so both phases are run and the worse of each figure
-* is printed.
-* Figures: gain    DC differential gain v(op)-v(on) over the differential source voltage (at
-*                  100 kHz), the lower of the two clock phases
-*          bw_ghz  -3 dB frequency of v(op)-v(on), the lower of the two clock phases
-*          gain_clk_lo, gain_clk_hi, bw_clk_lo_ghz, bw_clk_hi_ghz  each phase on its own
-* Models, temperature, vdd and vcm come from the caller; the leaf cells too.
+* The latch's input capacitance differs between precharge (clk low) and evaluation (clk high,
+* decided), so both phases are run and the worse of each figure is printed.
 .include cells/slicer_analog.spice
 
-* supply and the 20 uA reference (sunk by the macro)
+* SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 
-* differential source: one ac source, split into +1/2 and -1/2 about the common mode
+* DIFFERENTIAL SOURCE, 100 OHM A SIDE
 Vcm cm 0 {vcm}
 Vd vd 0 dc 0 ac 1
 Ep sp cm vd 0 0.5
@@ -24,12 +15,12 @@ En sn cm vd 0 -0.5
 Rsp sp inp 100
 Rsn sn inn 100
 
-* static clock through 50 ohm: 0 V (precharge) in the first run, vdd (evaluation) in the second
+* STATIC CLOCK: PRECHARGE, THEN EVALUATION
 .param clkhi = 0
 Vclk clks 0 {clkhi*vdd}
 Rclk clks clk 50
 
-* controls: slicing mode, code 32 (t5 = 1, others 0), half = 1
+* CONTROLS: SLICING, CODE 32, HALF = 1
 Viso iso 0 0
 Vshort short 0 0
 Vhalf half 0 {vdd}
@@ -50,7 +41,7 @@ Cdout dout 0 5f
 
 .control
 save x1.op x1.on
-* clock low: precharge
+* PRECHARGE
 ac dec 40 100k 100g
 let adiff = mag(v(x1.op) - v(x1.on))
 meas ac gain_clk_lo find adiff at=100k
@@ -60,7 +51,7 @@ meas ac bw_lo when adb = -3 fall=1
 * variable unset, and the lines that use it then fail)
 set g_lo = "$&gain_clk_lo"
 set f_lo = "$&bw_lo"
-* clock high: evaluation, latch decided
+* EVALUATION, LATCH DECIDED
 alterparam clkhi = 1
 reset
 ac dec 40 100k 100g

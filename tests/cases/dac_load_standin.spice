@@ -14,13 +14,14 @@ Rib ibias vss 10k
 Rdo dout vss 1k
 XSR vdd vss srstub
 .ends slicer_analog
-.subckt bias ibias vbn vbp vbc vdd vss
+.subckt bias ibias vbn vbp vbu vbc vdd vss
 Rib ibias vss 10k
 Rn vbn vss 1k
 Rp vbp vss 1k
 Rc vbc vss 1k
+Ru vbu vss 1k
 .ends bias
-.subckt trimdac op on t0 t1 t2 t3 t4 t5 half vbp vbc vdd vss
+.subckt trimdac op on t0 t1 t2 t3 t4 t5 half vbu vbc vdd vss
 Rop op vss {rop}
 Cop op vss {cop}
 Ron on vss {ron}
