@@ -1,7 +1,9 @@
 # Design notes
 
-Each design failure met while building scout-slicer, with its cause and its fix. Figures name the
-run that made them; "block run" means a short ngspice deck on one or two blocks outside the
+Each design failure met while building scout-slicer, with its cause and its fix. Notes 1 to 13
+belong to the first whole circuit (a PMOS trim DAC above the outputs, an uncascoded preamp); notes
+14 on belong to the second cut, which moved the DAC below the outputs, sized the latch at 1.08 V
+and drew the core. Figures name the run that made them; "block run" means a short ngspice deck on one or two blocks outside the
 sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads). Those decks
 were scratch decks and are not committed, so their figures can't be rerun from this repository;
 benches/latch_block.sp is the one committed block deck. Figures that a committed bench makes
@@ -217,6 +219,108 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   the preamp and the DAC together. This is the third recorded attempt on preamp_bw (notes 2, 10
   and this one); preamp_bw, dac_load_cap and dac_load_shunt stay on signoff/pending with their
   figures, and the circuit is unchanged.
+
+## 14. Held common mode: the dummies one inverter late (second review, L5)
+- Seen: held bench (a scratch form of benches/held.sp with the switches opening at 5 ns, on the
+  first cut's cells, 14:40 UTC): the preamp gates sat 28.4 mV below vcm
+  after the series switches opened at ff_hot, as in the startup bench (28.9 mV).
+- Cause: the PMOS switches and the NMOS dummies took iso from the pin, the NMOS switches and the
+  PMOS dummies one inverter later, so each pair's charges did not meet on one edge.
+- First fix, wrong: a pass gate in the complement path drawn with its gate and drain swapped, so
+  the complement arrived 150 ps late and the gates jumped 150 mV before settling.
+- Fix: two aligned controls, isot through two inverters and isoc through an always-on pass gate
+  and one inverter, with cross-coupled inverters between them; first stage 1.5u/0.75u, pass gate
+  0.7u/0.4u, aligners 1u/0.5u. The skew is 1 to 17 ps over the corners (held bench, working tree
+  of 15:20 UTC). With equal charges the held level still rose with the supply (ss -1 mV, ff
+  +16 mV): the NMOS switch leaves less than half its channel on the gate side at 1.32 V while its
+  dummy takes all of its own. NMOS dummies of 1.7u instead of 2u: -6.8 to +7.1 mV over the five
+  corners (same bench, 1 dummy width step of 0.3u moves every corner by about 7 mV).
+- Note: the first runs of the held bench opened the switches at 5 ns, while the bias was still
+  settling, and the gates then followed the tail for tens of ns (a floating gate rides on its
+  source through Cgs). The bench now opens them at 30 ns. The startup bench releases reset at
+  5 ns and so still sees this; its held_cm_end figure includes it.
+
+## 15. Trim DAC below the outputs, preamp at the binding corners (L1, L2, L8, L9, L10)
+The figures in this note are schematic, from `signoff sim ... --samples 0` on the working tree
+between 15:00 and 15:50 UTC with the latch of that time, and from scratch decks built from the
+same benches and corner headers (checked equal to signoff's on the first cut's preamp_ac at tt).
+- Plan sizing gave too little gain: Id 180 uA a side, R_L 1.8 kohm, pair 16u/0.2u a side gave
+  2.85 at tt and 2.42 at ff_hot. The pair reached gm/Id 11.9 at tt and 10.0 at ff_hot, and its own
+  output resistance with the PMOS source's left R_out/R_L = 0.8. A pair wide enough for gm/Id 13
+  at ff_hot (32u a side) put the input pole under 2 GHz (ss_hot bw 1.59 GHz).
+- The output common mode capped Id*R_L. Fix: each PMOS source carries the DAC's mid-code current
+  and some of the pair's (60 uA), so the tail runs at 560 uA with out_cm >= 0.73 V at ss_hot. A
+  source taking a third of the pair's current (19.2u/0.16u) cost 11.5 fF and 95 uS per output,
+  so it was cut back to 9.6u/0.16u.
+- The pair's Miller capacitance held ss_cold at 2.21 GHz even with a 3x or 6x series switch.
+  Fix: NMOS cascodes with their gates on vdd between the pair and the loads; the pair at L 0.13 um,
+  whose higher Vt keeps it saturated under a cascode gate at vdd at ss_hot (at L 0.15 um its
+  margin was -2 mV). The series switch of note 14 then needs no widening.
+- Cascode bias starved at 1.08 V: DAC unit margin -62 mV at ss_hot, code 63, with vbc at an
+  L 0.13 um replica's Vgs plus body effect. Fix: cascodes and replica at L 0.2 um, the replica at
+  the cascode's current density at 100 uA, PMOS feeds 24u/1u.
+- A cascode ran dry at codes 0 and 63 (margin -86 to -139 mV: no current, its source floats up).
+  Fix: two units a side that never switch.
+- The unit current moved with the supply (1.08 uA ss_cold, 1.41 uA ff_hot) when the unit diode
+  was fed through two mirrors with their drains far from their diodes'. Fix: ibias feeds the unit
+  diode directly (13 units' width, 3u/8u fingers); the tail's reference is mirrored from it.
+- The step reached 1.52 mV at ss_hot with 2 uA units. Fix: I_u = 20 uA / 13 = 1.54 uA.
+- The PMOS source sat at the edge of triode at ff_hot (9 mV). Fix: 15 uA a finger (the bias
+  diode's finger is 4/3 of a source finger): 42 mV.
+- Unit mismatch (scratch Monte Carlo deck on the kit's mismatch libraries, 200 units of 3u/8u,
+  seed 1): sigma(I)/I 0.93 % tt, 1.14 % ss_cold, 0.73 % ss_hot, 1.16 % ff_cold, 0.75 % ff_hot.
+- The ff crossing at 1.08 V and 105 C gave gain 2.86 with the 12u pair, the pair 13 mV into
+  triode: at fast process and low supply the tail sits high and the pair and its cascode share
+  the 0.4 V left under the outputs. Attempts (preamp_ac, gain at the crossing / ff_hot gain /
+  ss_cold bw): pair and cascode 14u 3.05 / 3.38 / 2.28; pair 12u with a 16u cascode 2.98 / 3.25 /
+  2.38; 14u with 8.8u loads 2.94 / 3.24 / 2.33. We took 14u for pair and cascode, which holds the
+  gain row at the crossing and leaves ss_cold at 2.28 GHz on the schematic (the plan's 2.3 GHz
+  target for extraction margin is 20 MHz short there). The bias blocks' two 13-unit diodes are
+  drawn as one 13-finger device each; the trim bench gave the same step to the last digit.
+- Still open against the plan, with no row behind it: the bias ratio. The tail draws 446, 550 and
+  659 uA at ss_cold, tt and ff_hot against 560 uA (plan budget 3 %), since the tail's Vds is
+  0.14 V at ss_cold against its diode's 0.42 V. Cascoding the tail reference's mirror removed the
+  error but cost the gain at ff_hot (3.08), so the tail would have to be resized with it.
+
+## 16. Drawing the core
+All figures in this note come from `signoff run` of the kind-analog configurations on the
+working tree (extracted, capacitance only), unless said.
+- A KLayout script that raises SystemExit ends with status 0 and prints nothing, so `make gds`
+  passed with no GDS. The scripts raise RuntimeError, which KLayout reports with status 1.
+- StrongARM, first drawing: LVS found dn and dp swapped in one twin, since the mirrored-pair
+  helper gave both twins the left device's source net. Each twin now takes its own nets.
+- Two Metal3 wires of different nets came 0.04 um apart. The layout helper now refuses spines of
+  different nets closer than the 0.6 um pitch.
+- StrongARM split skewed after extraction (209.9 ps for ln falling, 266.6 ps for lp falling, tt):
+  the precharge clock wire ran beside the lp gate wire only (1.10 fF against 0.38 fF). Gate
+  tracks ordered lp, ck, ln; a later skew of 6 ps came from gate stubs of unequal length, now
+  all run to the row's lowest track.
+- Extraction slowed the latch's split from 182 to 276 ps at tt (lp/ln about 67 ps, ck 40 ps,
+  dn/dp 20 ps, found by removing wiring capacitance net by net). Clock stage moved under the
+  latch, cross-coupled devices beside the axis, a free track between the lp and ln gate wires.
+- The stretch-gate clock stage, drawn as six rows with every internal net on a pair of long
+  Metal3 wires, never precharged at the slow corners (x 24 fF, c1 20 fF against the 1 fF
+  estimate). One wire a net, the delay chain either side of the well edge: x 9.9 fF, c1 4.7 fF.
+- Preamp: the schematic's 3 fF wire estimates on op and on were low by a factor of three to
+  four. Most of the extracted 11 to 12 fF a side sits inside the devices, in the Metal1 drain
+  strips between source strips. Tail and output tracks were spaced apart, which evened the two
+  outputs (6.3 against 4.9 fF at first).
+- With parasitics "rc" the kit's rppd is called with postsim=1, which drops its head contact
+  resistance; both configurations keep capacitance-only extraction.
+
+## 17. Benches of the second cut
+- ngspice lowercases a d_cosim model's sim_args, so an absolute path with a capital letter is
+  not found ("Unable to open input file"), and the residual bench stopped with "no results" in
+  such a folder. The residual and startup decks now name the Icarus image relative to their run
+  folder (the startup deck links it there first). Shown by tests/test_residual.py (a run folder
+  with capitals) and by `signoff sim ... startup --corner tt` and `... residual --corner ss_cold
+  --samples 2` with --out folders under a checkout of commit d1c9ce1 at a path with capitals,
+  the two changed files copied in: both ran; the residual stopped only on the latch's unknown dout, the cause in note 12.
+- halfrate: the PRBS7 source is a chain of XSPICE flip-flops in the deck. Its nodes were named
+  q1, q2 and so on, and ngspice's control language read the deck's variables q1 and q2 as those
+  node vectors, so every comparison failed (240 errors with dout equal to the data). The control
+  variables now have names that no node has. The transient first stopped 0.9 ns before the last
+  comparison of clkb, so errors was never printed; it now runs to 107.5 ns.
 
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
