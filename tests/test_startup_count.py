@@ -16,7 +16,8 @@ FAKE = ROOT / "tests/cases/startup_fake_slicer.spice"
 
 
 def build_vvp(tmp):
-    vvp = tmp / "startup_top.vvp"
+    (tmp / "image").mkdir()
+    vvp = tmp / "image" / "startup_top.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "benches/startup/startup_top.v"),
                     str(ROOT / "benches/startup/stim.v"), str(ROOT / "rtl/cal_ctrl.sv")], check=True)
     return vvp
@@ -84,9 +85,9 @@ def test_slow_slicer_is_counted_wrong(tmp):
 
 def test_too_few_decisions_not_measured(tmp):
     # the run ends before 64 decisions could be compared: no errors figure may be printed
-    figs, log = run_deck(tmp, edit=lambda d: d.replace("tran 5p 305n", "tran 5p 160n")
+    figs, log = run_deck(tmp, edit=lambda d: d.replace("tran 5p 330n", "tran 5p 160n")
                          .replace("meas tran trst2 when v(rst_a)=0.5 rise=2", "let trst2 = 160n")
                          .replace("meas tran tdone2 when v(done_a)=0.5 rise=2", "let tdone2 = 160n")
-                         .replace("meas tran code2 find v(code) at=304n", "let code2 = 0"))
+                         .replace("meas tran code2 find v(code) at=329n", "let code2 = 0"))
     assert "errors" not in figs
     assert "errors not measured" in log

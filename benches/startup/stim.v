@@ -17,7 +17,7 @@ module stim (
     output reg  big,
     output reg  rst_n
 );
-    localparam integer RST1_END_PS         = 5000;
+    localparam integer RST1_END_PS         = 30000;   // the bias settles from power-up first
     localparam integer SECOND_RESET_CYCLES = 92;     // after the deck's 80 compared decisions
     localparam integer RST2_LEN_PS         = 3000;
 
