@@ -58,12 +58,13 @@ layout-png: gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
 
 # Each block's shortest benches at the crossings of the ranges, once, outside CI
+JOBS ?= 2
 CROSS_BENCHES := preamp_ac trim headroom dac_load delay latch_block held
 crossings: all
-	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08
-	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
-	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner ss_hot --at vdd=1.32 --out build/crossings/ss_hot_1v32
-	signoff sim crossings/crossings.toml $(CROSS_BENCHES) --corner tt_wcs,tt_bcs,ss_bcs,ff_wcs --out build/crossings/passives
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_cold_1v32
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --corner ss_hot --at vdd=1.32 --out build/crossings/ss_hot_1v32
+	signoff sim crossings/crossings.toml $(CROSS_BENCHES) -j $(JOBS) --corner tt_wcs,tt_bcs,ss_bcs,ff_wcs --out build/crossings/passives
 
 clean:
 	rm -rf build

@@ -321,6 +321,71 @@ working tree (extracted, capacitance only), unless said.
   node vectors, so every comparison failed (240 errors with dout equal to the data). The control
   variables now have names that no node has. The transient first stopped 0.9 ns before the last
   comparison of clkb, so errors was never printed; it now runs to 107.5 ns.
+- startup: the held common mode rose by 7 to 17 mV over the search (3.3 to 10.2 mV at tt,
+  1.4 to 18.0 mV at ss_cold) once the bias block had its 13-unit diodes, though the held bench
+  shows no drift over 120 ns with the bias settled (ss_cold, 150 ns scratch form of the held
+  bench). The bench's operating point has the logic's outputs undefined, and the bias settles
+  from it over tens of ns, with the floating gates riding on the tail. With reset held 30 ns
+  instead of 5 ns: 8.2 / 7.4 mV at ss_cold and 7.9 / 7.7 mV at tt (scratch copy of the startup
+  bench, 330 ns). The bench now holds reset 30 ns, a power-on reset that covers the bias.
+- startup and halfrate run at reltol 1e-3: startup at tt took 4.3 min against 7.5 min at 1e-4
+  with the same code, errors and cycles and held levels 0.2 mV apart; halfrate 3.5 against
+  4.6 min, 0 errors both. A 20 ps step limit in place of 5 ps gained nothing (4.6 min both),
+  and neither did shorter settling in the residual bench (1000 against 1750 ps before a
+  decision: 105.7 against 104.7 s of CPU a sample), since their time goes into the clock edges.
+
+## 18. StrongARM and SR latch, third cut: the latch at 1.08 V (L3, L4, L11)
+Figures in this note are schematic, from `signoff sim` of latch_block (0.72 V common mode, 1.9 kohm
+and 20 fF a side), delay and residual on the working tree of 15:00 to 16:25 UTC, and from scratch
+block decks built on latch_block (one clock pulse after 2 ns of precharge at a fixed input, or a
+1 mV a cycle ramp for the offset).
+- Measured first, the second cut at the new 0.72 V common mode: internal clock 76 ps, 300 mV split
+  304 ps after the pin, SR latch 167 ps, clk to dout 471 ps at ss_hot (75, 278, 193 and 471 ps at
+  ss_cold).
+- Stretch gate, first try: nor(clk, delayed clk) and an inverter with a chain of two slow
+  inverters; at ss_hot the chain took ~350 ps, ck stayed high over the whole period and the latch
+  never precharged. Fix: ck = nand(x, xd), x the inverted pin and xd x through two inverters, so
+  ck rises one PMOS stage after x and falls through the NMOS stack once xd has fallen; the chain's
+  last inverter strong (a 0.3 um one let ck couple xd to 1.6 V). Stretch 142 ps at ss with 258 ps
+  of precharge, against the 150 to 200 ps asked: the 250 ps precharge binds.
+- Speed attempts (block runs at ss, 40 mV at the latch): a wider tail, input pair or cross pairs
+  and smaller precharges each moved the split by under 15 ps. The large gain came from the SR
+  latch's input inverter, which sat in its high-gain region at the decision and cost ~65 ps of
+  split through its Miller capacitance. Input pair 5u/0.15u was 25 ps faster but showed 9.1 fF
+  in evaluation, so it stays 4.5u/0.13u (7.2 fF in evaluation, 4.0 fF in precharge, AC block run
+  at 2 GHz, ss_hot). PMOS cross pair 0.8 um (1.2 to 2.4 um cost 7 to 20 ps). dn/dp precharged
+  by 0.3 um devices (25 ps faster at 1.25 GHz). An extra NMOS cross pair to ground and a weak
+  PMOS bleeder on lp/ln gained nothing.
+- An undecided StrongARM put dout at a mid level (residual bench "unknown dout", ss_hot): at the
+  end of an undecided evaluation both outputs sit at 0.43 V (ss) to 0.57 V (ff) and still sink,
+  so any SR input threshold above that trips both sides. Fix: input inverters that switch below
+  that level (NMOS 1.5u/0.2u, PMOS 1.2u/0.13u), so only a real decision moves lpb or lnb; checked
+  with one pulse at zero input from either stored bit at all five corners. Cost: the trip waits
+  for the falling output to reach ~0.3 V, 50 to 90 ps at ss.
+- Runts: a decision that lands as the precharge starts gave a short set pulse; the driven dout
+  and the NAND latch then disagreed, and a weak keeper pulled dout back over 300 ps. Fix: dout
+  is the inverter of one latch pair set from both ends by the input inverters and their second
+  stage, so dout cannot disagree with the stored bit. At ss_cold that pair can itself be left
+  metastable by a late set pulse and take ~300 ps to resolve; holding pairs of 0.4 and 0.6 um
+  resolve faster from a 20 mV imbalance (450 and 330 ps against 504) but add 7 to 12 ps of
+  delay, and were not taken. The residual bench reads each decision 1.5 ns after its edge
+  (1 ns before), which lets such a runt resolve as the chip's synchroniser would let it.
+- SR alternatives that failed (block runs at ss): a C-element output (405 ps), a set qualified
+  by the other side's inverter (a glitch race at ff), the input PMOS sourced from the other
+  output (450 ps), Schmitt feedback on the input inverter, dout = nor(qb, lpb) (477 ps), a strong
+  keeper with the old fast drivers (422 and 450 ps).
+- Not fixed, the dead band at the slow corners: a fully precharged latch decides from about
+  0.7 mV at its input at ss_hot and 2 to 3 mV at ss_cold (20 to 30 uV at tt), since the split
+  grows with a time constant of ~170 ps around a 0.5 V common mode at ss_cold. The stored bit
+  then holds inside that band, and the residual bench sees it as the shift between its two
+  presets (memory_mv 0.375 to 0.45 mV at ss_hot, 1.05 to 1.25 mV at ss_cold, 2 samples each).
+- Not fixed, the delay at ss: clk to dout 383 ps at ss_cold and 400 ps at ss_hot on the
+  schematic (clock stage 53 ps, split 186 ps from the pin, SR latch 210 to 238 ps against its
+  100 ps budget, the price of the low SR threshold above). tt 257 ps, ff 174 to 197 ps. Latch
+  offset sigma 10.1 mV (13 seeds at tt, block ramp). StrongARM 248 uW and SR latch 74 uW at tt.
+- This is the third recorded cut of the latch (notes 8 and 12 are the first two), each with its
+  attempts; clk_to_q at ss_hot, latch_memory at the slow corners and the residual row where that
+  memory reaches it stay on signoff/pending with their figures.
 
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
