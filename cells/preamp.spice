@@ -12,8 +12,8 @@ XMCP op vdd dp vss sg13_lv_nmos w=14u l=0.13u ng=7     ; L 0.13 um: its Vt keeps
 XMCN on vdd dn vss sg13_lv_nmos w=14u l=0.13u ng=7
 
 * LOADS
-XRLP vdd op vss rppd w=2u l=9.2u                        ; w 2 um for matching
-XRLN vdd on vss rppd w=2u l=9.2u
+XRLP vdd op vss rppd w=2u l=9.7u                        ; w 2 um for matching
+XRLN vdd on vss rppd w=2u l=9.7u
 
 * SOURCES
 XMSP op vbp vdd vdd sg13_lv_pmos w=9.6u l=0.16u ng=4   ; 60 uA: the DAC's mid-code current and a little more
@@ -21,11 +21,4 @@ XMSN on vbp vdd vdd sg13_lv_pmos w=9.6u l=0.16u ng=4
 
 * TAIL
 XMT tail vbn vss vss sg13_lv_nmos w=224u l=0.5u ng=56   ; 56 fingers of the bias diode's unit, L as the diode
-
-* WIRE LOADS (ESTIMATES)
-Cw_op op vss 3f                                         ; to the latch, past the DAC
-Cw_on on vss 3f
-Cw_dp dp vss 1f
-Cw_dn dn vss 1f
-Cw_tail tail vss 5f
 .ends preamp

@@ -5,9 +5,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Block, Row, lift, tap, snap, NWELL, VIA1, VIA
 
 # SIZES (cells/preamp.spice)
-PAIR = {"w": "12u", "l": "0.13u", "ng": 6}      # XM1A XM1B (gp) and XM2A XM2B (gn)
-CASCODE = {"w": "12u", "l": "0.13u", "ng": 6}   # XMCP XMCN
-LOAD = {"w": "2u", "l": "9.5u"}                 # XRLP XRLN
+PAIR = {"w": "14u", "l": "0.13u", "ng": 7}      # XM1A XM1B (gp) and XM2A XM2B (gn)
+CASCODE = {"w": "14u", "l": "0.13u", "ng": 7}   # XMCP XMCN
+LOAD = {"w": "2u", "l": "9.7u"}                 # XRLP XRLN
 SOURCE = {"w": "9.6u", "l": "0.16u", "ng": 4}   # XMSP XMSN
 TAIL = {"w": "224u", "l": "0.5u", "ng": 56}     # XMT
 TAIL_ROWS = 2                                   # the tail in equal parallel parts, one a row
@@ -129,6 +129,10 @@ for x in (gap_centre, gap_centre + pair_width / 2 + DEVICE_GAP / 2):
 
 for row in tails + [pair, cascodes, sources]:
     row.draw()
+# dp's track as long as dn's, so the two see the same wires
+for net, y, x1, x2 in list(block.tracks):
+    if net == "dn" and abs(y - pair.top_y("dn")) < 1e-6:
+        block.track("dp", pair.top_y("dp"), x1, x2)
 block.finish()
 
 # PORTS
@@ -140,5 +144,9 @@ block.label((30, 0), "vbn", 0.0, tails[0].bottom_y("vbn"))
 block.label((10, 0), "vbp", 0.0, sources.bottom_y("vbp"))
 block.label((10, 0), "vdd", 0.0, top_head)
 block.label((10, 0), "vss", 0.0, 0.39)
+
+# INNER NETS: labelled so that benches can probe them in any extraction
+for net in ("tail", "dn", "dp"):
+    block.label((10, 0), net, -gap_centre + DEVICE_GAP / 2 + 1.0, pair.top_y(net))
 
 block.write(output if "output" in globals() else "preamp.gds")
