@@ -387,6 +387,33 @@ block decks built on latch_block (one clock pulse after 2 ns of precharge at a f
   attempts; clk_to_q at ss_hot, latch_memory at the slow corners and the residual row where that
   memory reaches it stay on signoff/pending with their figures.
 
+## 19. Crossings of the ranges
+We ran each block's shortest benches (preamp_ac, trim, headroom, dac_load, delay, latch_block,
+held) once outside CI with `make crossings JOBS=3` at the crossings that the ranges allow: ff at
+1.08 V and 105 C, ss at 1.32 V (cold and hot), tt transistors with wcs and with bcs passives, ss
+at 1.08 V and 105 C with bcs passives (ss_bcs) and ff at 1.32 V and -40 C with wcs passives
+(ff_wcs). The passive crossings are corners of crossings/crossings.toml, which is kept out of
+signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
+- First run (working tree of 16:29 UTC, loads 2u/9.2u): every row met except preamp_gain at
+  ss_bcs, 2.877 (limit 3): slow, hot devices with the low-resistance passives. The ff crossing at
+  1.08 V gave 3.049 with the 14u pair (note 15).
+- Mend: loads 2u/9.7u (5 % more R_L). preamp_ac at ss_bcs 3.022; on the extracted preamp
+  (`signoff sim` with the preamp's layout key) bw 2.081 GHz at ss_cold and 2.083 at ss_hot. The
+  cost is a pair cascode 12 mV into triode at ff_hot (headroom bench), where the gain is 3.55.
+- Second run (commit 629a4af, working tree of 16:38 UTC), every row met:
+
+| Crossing | gain | bw GHz | range mV | clk_to_q ps | tail margin mV | held start / end mV |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 105 C | 3.184 | 3.026 | 32.33 | 260.4 | 117.9 | -8.8 / -9.1 |
+| ss, 1.32 V, -40 C | 4.325 | 2.173 | 29.25 | 231.1 | 46.2 | -3.7 / -4.1 |
+| ss, 1.32 V, 105 C | 3.926 | 2.280 | 32.77 | 259.3 | 46.1 | -3.5 / -3.7 |
+
+  Over the four passive crossings: gain 3.022 (ss_bcs) to 4.773, bw 2.505 to 2.797 GHz, range 26.34 to
+  34.23 mV, clk_to_q 163.8 to 381.7 ps, tail margin 34.1 to 126.1 mV, dac_load 22.86 kohm at
+  worst, held level -2.8 (ff_wcs) to -9.8 mV (ss_bcs). latch_block resolves +/-1 mV and gives a valid dout at every crossing; its lone
+  zero-input pulse changes the stored bit at ss with 1.32 V, where the latch is fast enough to
+  make a real decision (as at ff).
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
