@@ -70,10 +70,10 @@ Eppg ppg 0 x1.gn 0 1
 Epng png 0 x1.gp 0 1
 Epdp pdp 0 x1.xpre.dp 0 1
 Epdn pdn 0 x1.xpre.dn 0 1
-XRPP pdp ppg rd 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XRPN pdn png rd 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XRKP cpd vdd pdp 0 sg13_lv_nmos w=12u l=0.13u ng=6
-XRKN cnd vdd pdn 0 sg13_lv_nmos w=12u l=0.13u ng=6
+XRPP pdp ppg rd 0 sg13_lv_nmos w=14u l=0.13u ng=7
+XRPN pdn png rd 0 sg13_lv_nmos w=14u l=0.13u ng=7
+XRKP cpd vdd pdp 0 sg13_lv_nmos w=14u l=0.13u ng=7
+XRKN cnd vdd pdn 0 sg13_lv_nmos w=14u l=0.13u ng=7
 XRSP cpd sg vdd vdd sg13_lv_pmos w=9.6u l=0.16u ng=4
 XRSN cnd sg vdd vdd sg13_lv_pmos w=9.6u l=0.16u ng=4
 
