@@ -3,10 +3,10 @@
 * CLOCK STAGE
 XMin x clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2           ; pulls x down fast: ck rises one gate later
 XMip x clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMd1n c1 x vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1         ; delay chain, skewed for the edge that ends the evaluation
+XMd1n c1 x vss vss sg13_lv_nmos w=3u l=0.13u ng=2         ; delay chain, skewed for the edge that ends the evaluation; sized with the drawn wiring on x, c1 and xd
 XMd1p c1 x vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMd2n xd c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMd2p xd c1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1          ; a weak driver here let ck couple into xd
+XMd2p xd c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          ; a weak driver here let ck couple into xd
 
 * STRETCH GATE
 * ck = nand(x, xd): it rises with clk and falls only once the delayed copy has fallen too, so the
@@ -34,12 +34,4 @@ XM7 ln ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; restores lp and ln
 XM8 lp ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM9 dn ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; partial reset of dn and dp: less to discharge before the cross pair starts
 XM10 dp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* WIRE LOADS (ESTIMATES)
-Cw_ck ck vss 3f
-Cw_x x vss 1f
-Cw_lp lp vss 2f
-Cw_ln ln vss 2f
-Cw_dp dp vss 0.5f
-Cw_dn dn vss 0.5f
 .ends strongarm

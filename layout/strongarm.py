@@ -8,21 +8,21 @@ from draw import Block, Row, lift, tap, snap, NWELL
 SIZES = {
     "XMin": ("6u", "0.13u", 2),
     "XMip": ("4u", "0.13u", 2),
-    "XMd1n": ("1.5u", "0.13u", 1),
+    "XMd1n": ("3u", "0.13u", 2),
     "XMd1p": ("0.4u", "0.13u", 1),
     "XMd2n": ("0.5u", "0.13u", 1),
-    "XMd2p": ("2u", "0.13u", 1),
+    "XMd2p": ("4u", "0.13u", 2),
     "XMgp1": ("10u", "0.13u", 4),
     "XMgp2": ("1u", "0.13u", 1),
     "XMgn1": ("4u", "0.13u", 4),
     "XMgn2": ("4u", "0.13u", 4),
-    "XMt": ("8u", "0.13u", 4),
-    "XM1": ("5u", "0.15u", 2),
-    "XM2": ("5u", "0.15u", 2),
+    "XMt": ("10u", "0.13u", 4),
+    "XM1": ("4.5u", "0.13u", 2),
+    "XM2": ("4.5u", "0.13u", 2),
     "XM3": ("2u", "0.2u", 2),
     "XM4": ("2u", "0.2u", 2),
-    "XM5": ("1u", "0.13u", 2),
-    "XM6": ("1u", "0.13u", 2),
+    "XM5": ("0.8u", "0.13u", 2),
+    "XM6": ("0.8u", "0.13u", 2),
     "XM7": ("2u", "0.13u", 1),
     "XM8": ("2u", "0.13u", 1),
     "XM9": ("0.3u", "0.13u", 1),
@@ -37,7 +37,9 @@ CENTRE_GAP = 0.6
 CROSS_GAP = 0.5        # from the axis to each cross-coupled device
 PRECHARGE_GAP = 1.6    # from the cross-coupled PMOS to the output precharge, room for ln and lp
 EDGE = 1.2
-SPINE = {"ck": 0.0, "c1": -0.9, "xd": 0.9, "x": -1.8, "clk": 1.8}
+# The clock stage's spines stand 1.5 um apart: at 0.9 um their coupling lengthened the stretch
+# and cut the precharge at ss_hot.
+SPINE = {"ck": 0.0, "c1": -1.5, "xd": 1.5, "x": -3.0, "clk": 3.0}
 PMOS = ("XMip", "XMd1p", "XMd2p", "XMgp1", "XMgp2", "XM5", "XM6", "XM7", "XM8", "XM9", "XM10")
 
 block = Block("strongarm")
@@ -160,5 +162,8 @@ block.label((30, 0), "lp", x_ln, r4.top_y("lp"))
 block.label((30, 0), "ln", -x_ln, r4.top_y("ln"))
 block.label((10, 0), "vdd", 0.0, ntap_y + 0.5)
 block.label((10, 0), "vss", 0.0, tap_y + 0.39)
+
+# INNER NET: labelled so that benches can probe it in any extraction
+block.label((30, 0), "ck", SPINE["ck"], r3.bottom_y("ck"))
 
 block.write(output if "output" in globals() else "strongarm.gds")
