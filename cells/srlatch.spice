@@ -23,10 +23,10 @@ XMsn qb lnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; set: overrides the
 XMsp q sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMrn q lpb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1         ; reset
 XMrp qb rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMhn1 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1        ; holding pair: minimum, so setting it costs little
-XMhp1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMhn2 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMhp2 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMhn1 q qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; holding pair: a minimum one stayed metastable for over 1 ns after a late set pulse at ss_hot
+XMhp1 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMhn2 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMhp2 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * OUTPUT
 XMon dout qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; dout carries about 11 fF
