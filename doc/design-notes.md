@@ -383,6 +383,18 @@ block decks built on latch_block (one clock pulse after 2 ns of precharge at a f
   schematic (clock stage 53 ps, split 186 ps from the pin, SR latch 210 to 238 ps against its
   100 ps budget, the price of the low SR threshold above). tt 257 ps, ff 174 to 197 ps. Latch
   offset sigma 10.1 mV (13 seeds at tt, block ramp). StrongARM 248 uW and SR latch 74 uW at tt.
+- On the drawn StrongARM the clock stage's wiring (x 10.3 fF, ck 13.5 fF, c1 4.2 fF, xd 5.1 fF,
+  against estimates of 1 and 3 fF) stretched the evaluation to 183 ps and cut the precharge to
+  217 ps at ss_hot; lp and ln started the next evaluation at 0.95 and 1.10 V and the latch
+  lost +/-1 mV at ss_hot (latch_block, with both layout keys in a scratch copy of the
+  configuration). Fix: the chain's first NMOS 3u and second PMOS 4u (from 1.5u and 2u):
+  stretch 143 ps, precharge 257 ps, +/-1 mV resolved; delay 425 ps at ss_hot and 404 ps at
+  ss_cold on the extraction. Widening the output latch's second stage and output inverter
+  (attempt, same runs) made it slower: 433 and 411 ps.
+- The output latch's holding pair at minimum width stayed metastable for over 1 ns after a late
+  set pulse on the extraction at ss_hot (q 0.65 V, qb 0.50 V; the residual bench stopped on
+  "unknown dout" in 1 of 2 samples). Holding pair 0.6u: both samples complete (residual 0.79 and
+  0.84 mV), at 7 ps more delay (432 ps at ss_hot, 411 ps at ss_cold, extracted).
 - This is the third recorded cut of the latch (notes 8 and 12 are the first two), each with its
   attempts; clk_to_q at ss_hot, latch_memory at the slow corners and the residual row where that
   memory reaches it stay on signoff/pending with their figures.
