@@ -44,12 +44,12 @@ COSIM_DELAY_PS = 150     # d_cosim output delay: longer than the largest step, s
                          # back behind the controller's time (Icarus reports time reversal)
 
 # Controller parameters (passed to iverilog with -P). A decision is read T_SAMP after its edge
-# as the controller sees it, i.e. 2000 ps after the edge reaches the circuit: a decision that
+# as the controller sees it, i.e. 1500 ps after the edge reaches the circuit: a decision that
 # lands as the stretched evaluation ends (about 590 ps after the edge at ss) leaves the output
-# latch pair in weak inversion near its midpoint, and it took up to 1.6 ns to resolve at ss_hot.
+# latch a short set pulse, which it can take several hundred ps more to resolve.
 CTL = {
     "T_HIGH": 400, "T_IN": 250, "T_SET": 1750, "T_PSET": 800, "T_CODE": 3000,
-    "T_SAMP": COSIM_DELAY_PS + 2000, "WARMUP": 4, "BRACKET": 16384, "HALVINGS": 13,
+    "T_SAMP": COSIM_DELAY_PS + 1500, "WARMUP": 4, "BRACKET": 16384, "HALVINGS": 13,
     "PRESET_MARGIN": 3200, "GUESS": 512, "P1_PRESET": 0, "PICK_WAIT": 2000,
 }
 
