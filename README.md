@@ -50,46 +50,51 @@ stands in [signoff/pending](signoff/pending) with its figure and reason.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/scout_slicer.toml -j 8` of 2026-12-25,
-10:16 UTC, on commit 1624b78 (the circuit and benches as committed here); every figure is
-**schematic** (pre-layout, estimated wire loads; no model, no extraction yet). Worst corner
-first, tt beside it. Status: met, or open (on signoff/pending, with its reason). Three rows
-differ from that run. latch_memory was judged at tt alone there (a row with samples and no
-corners is); it now names the residual row's five corners, and its figures away from tt are
-those that the residual bench printed in the CI run of commit 89778a4 (the same circuit). The
-two dac_load rows came later: their figures are from `signoff sim signoff/scout_slicer.toml
-dac_load --corner C` at each corner on commit 89778a4, and its CI run gave the same.
+Figures from the CI run (`bash .ci/run` on a clean clone of commit 6385e7d with an empty HOME,
+2026-12-25, 17:40 to 18:14 UTC, 34 min 36 s wall and 259.7 CPU-minutes on 8 cores, 120 tests
+passed), which gave the same figures, run for run, as the sign-off run of commit 01f8235 (the
+same circuit). Later commits changed comments and documents only. The preamp and the StrongARM are simulated from their extraction in every bench
+(marked extraction); the other blocks are schematic. Worst corner first, tt beside it. Status:
+met, or open (on signoff/pending, with its reason).
 
-| Row | Limit | Worst (corner) | tt | Status |
-|---|---|---|---|---|
-| residual_offset (16 samples a corner) | <= 1.5 mV | 0.71 mV (ff_hot); not measured in 15 of 16 samples at ss_cold and ss_hot | 0.61 mV | open |
-| untrimmed_offset, sigma (stretch) | reported | 6.64 mV (ff_hot) | 4.57 mV | printed |
-| trim_range | >= 24 mV | 23.11 mV (ss_cold) | 32.46 mV | open |
-| function_tt (errors, 80 decisions of 10 mV PRBS) | 0 | - | 0 | met |
-| function | 0 | 0 (all corners) | 0 | met |
-| cal_done_tt | <= 128 cycles | - | 68.1 | met |
-| cal_done | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
-| clk_to_q (extracted core) | <= 400 ps | 477.2 ps (ss_hot) | 284.1 ps | open |
-| preamp_gain (extracted core) | >= 3 | 2.995 (ff_hot) | 3.526 | open |
-| preamp_bw (extracted core) | >= 2.0 GHz | 1.43 GHz (ff_hot) | 1.83 GHz | open |
-| tail_saturation | >= 0 mV | 46.9 mV (ss_hot) | 105.8 mV | met |
-| slicing_power (tt) | <= 2.4 mW | - | 0.792 mW | met |
-| input_noise (stretch, .noise estimate) | <= 0.8 mV rms | 0.465 (ss_hot) | 0.388 | printed |
-| model_delay, model_yield | <= 10 %, >= 99 % | not built | - | open |
-| logic_bench, logic_reset | 0, 0 | not built | - | open |
-| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built | - | open |
-| startup_code (project, R6) | 31 or 32 | - | 31 | met |
-| function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | met |
-| held_cm_start / held_cm_end (project, R4) | <= 20 mV | 28.9 / 29.0 mV (ff_hot) | 5.8 / 5.4 mV | open |
-| second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | met |
-| latch_memory (project, review case S1, 16 samples a corner) | <= 0.2 mV | 2.18 mV (ss_cold), 0.95 mV (ss_hot), one sample measured at each; 0.10 mV (ff_hot) | 0.025 mV | open |
-| dac_load_cap (project, review case S2) | <= 5 fF | 12.67 fF (ff_hot) | 7.60 fF | open |
-| dac_load_shunt (project, review case S2) | >= 18 kohm | 4.46 kohm (ff_hot) | 8.25 kohm | open |
+| Row | Limit | Worst (corner) | tt | Source | Status |
+|---|---|---|---|---|---|
+| residual_offset (16 samples a corner) | <= 1.5 mV | 1.91 mV (ss_cold, 7 of 16 samples over); 1.19 mV (ss_hot, 15 measured, 1 not) | 0.44 mV | extraction | open |
+| untrimmed_offset, sigma (stretch) | reported | not printed by signoff (1 of 80 runs gave no value); 5.05 mV (ff_hot) over the samples' logs | 4.78 mV | extraction | printed |
+| trim_range | >= 24 mV | 26.37 mV (ff_cold) | 29.83 mV | extraction | met |
+| function_tt (errors, 80 decisions of 10 mV PRBS) | 0 | - | 0 | extraction | met |
+| function | 0 | 0 (all corners) | 0 | extraction | met |
+| cal_done_tt | <= 128 cycles | - | 68.0 | extraction | met |
+| cal_done | <= 128 cycles | 68.0 (all corners) | 68.0 | extraction | met |
+| clk_to_q | <= 400 ps | 431.7 ps (ss_hot), 410.6 ps (ss_cold) | 276.0 ps | extraction | open |
+| preamp_gain | >= 3 | 3.546 (ff_hot) | 3.876 | extraction | met |
+| preamp_bw | >= 2.0 GHz | 2.102 GHz (ss_hot), 2.103 (ss_cold) | 2.385 GHz | extraction | met |
+| tail_saturation | >= 0 mV | 33.7 mV (ss_hot) | 82.3 mV | extraction | met |
+| slicing_power (tt) | <= 2.4 mW | - | 1.301 mW | extraction | met |
+| input_noise (stretch, .noise estimate) | <= 0.8 mV rms | 0.440 (ss_hot) | 0.379 | extraction | printed |
+| model_delay, model_yield | <= 10 %, >= 99 % | not built | - | model | open |
+| logic_bench, logic_reset | 0, 0 | not built | - | - | open |
+| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built | - | - | open |
+| startup_code (project, R6) | 31 or 32 | - | 31 | extraction | met |
+| function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | extraction | met |
+| held_cm_start / held_cm_end (project, R4) | <= 20 mV | 7.7 mV (ss_hot) / 6.2 mV (ss_cold) | 6.7 / 6.1 mV | extraction | met |
+| second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | extraction | met |
+| latch_memory (project, S1, 16 samples a corner) | <= 0.2 mV | 1.70 mV (ss_cold), 0.90 mV (ss_hot) | 0.025 mV | extraction | open |
+| dac_load_cap (project, S2) | <= 5 fF | 3.82 fF (ff_cold) | 3.20 fF | extraction | met |
+| dac_load_shunt (project, S2) | >= 18 kohm | 21.9 kohm (ff_hot) | 25.5 kohm | extraction | met |
+| halfrate (project, L6, 120 bits a slicer) | 0 | 0 (all corners) | 0 | extraction | met |
 
-The verdict of that run was SIGNOFF FAIL before signoff/pending was written. The CI run
-(`bash .ci/run` in a fresh clone with an empty HOME, commit ed42920, 2026-12-25 10:38 UTC) gave
-the same figures to the last digit, 89 passed tests and the last line `SIGNOFF OPEN`: every
-failing item stands in signoff/pending. Not signed off.
+The drawn blocks' own configurations give SIGNOFF PASS: DRC 0, LVS matched, the planted layout
+fault caught by LVS, and their block rows met (preamp gain 3.31 to 3.93 and bandwidth 2.41 to
+2.66 GHz with its loads as capacitors; StrongARM clk to a 300 mV split at 40 mV, 181 ps at
+worst). The rule script finds no LU.b or wide-line spacing fault on either GDS. Note that
+signoff's lines say "met on the schematic" for every row, also where the preamp and StrongARM
+were simulated from their extraction (its run notes name the blocks taken from the SPICE
+netlist: bias, inshort, trimdac, srlatch). The crossings of the ranges, run once outside CI, met
+every row (doc/design-notes.md, note 19).
+
+The CI run ended with `SIGNOFF OPEN`: every failing item stands in signoff/pending. Not signed
+off.
 
 ## Commands
 
@@ -98,18 +103,29 @@ errors and the held common mode):
 
     make startup-tt
 
-The tests (the project's own tests, then the whole sign-off run; this is what CI runs):
+The drawn core and the project's rule script on it (the GDS stays in build/gds):
+
+    make gds rules
+
+The crossings of the ranges, outside CI (about 10 minutes on 3 cores):
+
+    make crossings JOBS=3
+
+The tests (the project's own tests, then `signoff run` on every configuration in signoff/; this
+is what CI runs):
 
     make test
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`): `make test`
-runs `signoff run signoff/scout_slicer.toml`, which simulates every bench at every corner of the
-specification and holds each figure to its locked limit. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending; that is
-where this first cut stands.
+runs `signoff run` on signoff/preamp.toml and signoff/strongarm.toml (DRC, LVS, extraction and a
+block row for each drawn block) and on signoff/scout_slicer.toml, which simulates every bench at
+every corner of the specification and holds each figure to its locked limit. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending; that is where this cut stands.
 
 Needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (libvvp), Yosys with read_slang,
-python3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, GNU make. `.ci/run` installs pytest and
-checks the rest.
+KLayout with the kit's PCells, Magic and Netgen (for signoff's LVS and extraction), python3 with
+pytest and the klayout module, the IHP SG13G2 kit under $PDK_ROOT, GNU make. `.ci/run` installs
+pytest and klayout and checks the rest.

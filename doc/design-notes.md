@@ -139,6 +139,34 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
 - the whole CI of commit 89778a4 (the dac_load bench added; same circuit): 17 min 42 s wall,
   128.0 CPU-minutes, 92 tests; the sign-off figures equal those of the run above.
 
+## Timing of the second cut (finding L12)
+- The CI run (`bash .ci/run` on a clean clone of commit 6385e7d, empty HOME, 8 cores, GNU time
+  around it): 34 min 36 s wall, 259.7 CPU-minutes (user 15500 s, system 81 s), 120 tests. Its
+  figures equal, run for run, those of `signoff run signoff/scout_slicer.toml -j 7` on commit
+  01f8235 (the same circuit).
+- Each bench's share, from the start and end times of its run folders in that CI run (one run a
+  core, so a run's wall time is its CPU time to within the machine's load):
+
+| Bench | Runs | CPU-minutes | Share |
+|---|---|---|---|
+| residual | 80 | 187.1 | 72.3 % |
+| startup | 8 | 45.2 | 17.5 % |
+| halfrate | 5 | 21.0 | 8.1 % |
+| delay | 5 | 2.8 | 1.1 % |
+| power | 1 | 1.3 | 0.5 % |
+| trim, dac_load, headroom, preamp_ac, noise | 25 | 1.5 | 0.6 % |
+| the two drawn blocks' configurations, tests, GDS | | about 1 | |
+
+- Over the 200 CPU-minute cap by 30 %, so a 2-core machine would need about 130 minutes (an
+  estimate, not run), more than CI's 120. A residual sample now costs 121 to 159 s of ngspice
+  against 60 to 94 s on the first cut: the circuit has about 40 % more devices and the drawn
+  preamp and StrongARM bring their extracted capacitors. The residual bench's cost sits in its
+  187 clock edges, not in its settling (note 17), and its samples, corners and bisection
+  resolution are not ours to cut. Open: signoff/pending, ci_cpu_minutes.
+- A read of each residual decision 2 ns after its edge (to let the ss_hot sample of note 18
+  resolve) ran the controller's schedule backwards ("schedule runs backwards at 8750 ps" in
+  tests/test_residual.py), so the bench reads at 1.5 ns.
+
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
   the preset margin and vanished with 1350 ps of settling: a slow tail in the preamp output's step
@@ -368,7 +396,7 @@ block decks built on latch_block (one clock pulse after 2 ns of precharge at a f
   stage, so dout cannot disagree with the stored bit. At ss_cold that pair can itself be left
   metastable by a late set pulse and take ~300 ps to resolve; holding pairs of 0.4 and 0.6 um
   resolve faster from a 20 mV imbalance (450 and 330 ps against 504) but add 7 to 12 ps of
-  delay, and were not taken. The residual bench reads each decision 1.5 ns after its edge
+  delay; the 0.6 um pair was taken later, once the extraction showed the need (below). The residual bench reads each decision 1.5 ns after its edge
   (1 ns before), which lets such a runt resolve as the chip's synchroniser would let it.
 - SR alternatives that failed (block runs at ss): a C-element output (405 ps), a set qualified
   by the other side's inverter (a glitch race at ff), the input PMOS sourced from the other
@@ -395,6 +423,13 @@ block decks built on latch_block (one clock pulse after 2 ns of precharge at a f
   set pulse on the extraction at ss_hot (q 0.65 V, qb 0.50 V; the residual bench stopped on
   "unknown dout" in 1 of 2 samples). Holding pair 0.6u: both samples complete (residual 0.79 and
   0.84 mV), at 7 ps more delay (432 ps at ss_hot, 411 ps at ss_cold, extracted).
+- In the sign-off run of commit 01f8235 one residual sample of 80 (ss_hot, sample 12) still
+  stopped on "unknown dout": a decision that landed as the evaluation ended left the output latch
+  pair at about 0.6 and 0.5 V, where its cross-coupled inverters are in weak inversion at 1.08 V,
+  and dout crossed the reading threshold about 1.5 ns after the edge, as the bench read it
+  (rerun of that run folder with the latch nodes saved). The chip's synchroniser samples dout a
+  cycle later, so the calibration sees a decision either way; the bench reports the run as not
+  measured.
 - This is the third recorded cut of the latch (notes 8 and 12 are the first two), each with its
   attempts; clk_to_q at ss_hot, latch_memory at the slow corners and the residual row where that
   memory reaches it stay on signoff/pending with their figures.
@@ -430,7 +465,7 @@ signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
   run: as 1.02 pm^2 and ad 0.57 pm^2 with its shared drain. No device here sets them by hand.
-- Wire loads: every block carries capacitors named Cw_<net>, marked as estimates; they go when
-  the block is drawn and extracted.
+- Wire loads: every schematic block carries capacitors named Cw_<net>, marked as estimates. The
+  preamp and StrongARM lost theirs when drawn; every bench simulates their extraction.
 - No m= on a subcircuit of the project's own; the DAC's units are repeated instances, typed out
   by cells/trimdac_gen.py (make netlists fails if cells/trimdac.spice is stale).
