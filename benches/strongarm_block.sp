@@ -1,4 +1,4 @@
-strongarm_block: StrongARM latch alone, clk to a 300 mV split of lp/ln at 40 mV in
+strongarm_block: StrongARM latch alone, clk to a 300 mV split of lp and ln at a 40 mV input
 * The inputs come through the preamp's load resistance and output capacitance at 0.72 V, the
 * lowest common mode that the preamp gives at the slow corners. Clock 1.25 GHz through 50 ohm
 * with 30 ps edges; the input sign alternates each cycle, so both outputs are timed.

@@ -316,8 +316,8 @@ working tree (extracted, capacitance only), unless said.
 - A KLayout script that raises SystemExit ends with status 0 and prints nothing, so `make gds`
   passed with no GDS. The scripts raise RuntimeError, which KLayout reports with status 1.
 - StrongARM, first drawing: LVS found dn and dp swapped in one twin, since the mirrored-pair
-  helper gave both twins the left device's source net. Each twin now takes its own nets.
-- Two Metal3 wires of different nets came 0.04 um apart. The layout helper now refuses spines of
+  function of layout/draw.py gave both twins the left device's source net. Each twin now takes its own nets.
+- Two Metal3 wires of different nets came 0.04 um apart. layout/draw.py now refuses spines of
   different nets closer than the 0.6 um pitch.
 - StrongARM split skewed after extraction (209.9 ps for ln falling, 266.6 ps for lp falling, tt):
   the precharge clock wire ran beside the lp gate wire only (1.10 fF against 0.38 fF). Gate
