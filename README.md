@@ -86,8 +86,8 @@ met, or open (on signoff/pending, with its reason).
 
 The drawn blocks' own configurations give SIGNOFF PASS: DRC 0, LVS matched, the planted layout
 fault caught by LVS, and their block rows met (preamp gain 3.31 to 3.93 and bandwidth 2.41 to
-2.66 GHz with its loads as capacitors; StrongARM clk to a 300 mV split at 40 mV, 181 ps at
-worst). The rule script finds no LU.b or wide-line spacing fault on either GDS. Note that
+2.66 GHz with its loads as capacitors; StrongARM clk to a 300 mV split at 40 mV, 184 ps at
+worst, ss_hot). The rule script finds no LU.b or wide-line spacing fault on either GDS. Note that
 signoff's lines say "met on the schematic" for every row, also where the preamp and StrongARM
 were simulated from their extraction (its run notes name the blocks taken from the SPICE
 netlist: bias, inshort, trimdac, srlatch). The crossings of the ranges, run once outside CI, met
