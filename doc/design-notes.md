@@ -144,7 +144,10 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   around it): 34 min 36 s wall, 259.7 CPU-minutes (user 15500 s, system 81 s), 120 tests. Its
   figures equal, run for run, those of `signoff run signoff/scout_slicer.toml -j 7` on commit
   01f8235 (the same circuit).
-- Each bench's share, from the start and end times of its run folders in that CI run (one run a
+- The CI run of commit d00d1ec (documents and cell comments changed since): exit 0, 120 tests,
+  SIGNOFF PASS for the two drawn blocks, last line SIGNOFF OPEN; every figure of its 124 bench
+  runs equal to those of 6385e7d; 33 min 4 s wall, 249.4 CPU-minutes.
+- Each bench's share, from the start and end times of its run folders in the CI run of 6385e7d (one run a
   core, so a run's wall time is its CPU time to within the machine's load):
 
 | Bench | Runs | CPU-minutes | Share |
