@@ -11,7 +11,7 @@ XMi2p lnb ln vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * ACTIVE-LOW COPIES
 XMi3n rb lpb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMi3p rb lpb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMi3p rb lpb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1        ; weak: it only restores rb in the precharge
 XMi4n sb lnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMi4p sb lnb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 
@@ -20,7 +20,7 @@ XMi4p sb lnb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 * can't leave dout and the stored bit apart. Each side is set from both ends (qb pulled down by
 * lnb and q pulled up by sb when ln falls).
 XMsn qb lnb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        ; set: overrides the holding pair
-XMsp q sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMsp q sb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1           ; wide: the set must win over the holding pair from both ends
 XMrn q lpb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1         ; reset
 XMrp qb rb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMhn1 q qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; holding pair: a minimum one stayed metastable for over 1 ns after a late set pulse at ss_hot
