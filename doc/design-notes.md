@@ -464,6 +464,32 @@ signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
   zero-input pulse changes the stored bit at ss with 1.32 V, where the latch is fast enough to
   make a real decision (as at ff).
 
+## 20. The residual bench's time step under XSPICE
+- Seen: a residual sample on the extracted core took 121 to 159 s (CI of 6385e7d), 72 % of the
+  whole CI. Its log says "Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in
+  the circuit, ngspice tightens the truncation-error control of the whole transient sevenfold,
+  while the plain decks run at the default trtol of 7.
+- Fix: `set xtrtol=7` in the residual deck's control block keeps the default. We compared four
+  settings on tt samples 1 and 2 (`signoff sim signoff/scout_slicer.toml residual --corner tt
+  --samples 2`, working trees of commit 66b2c83):
+
+| reltol | trtol | CPU s a sample | untrimmed mV (1 / 2) | residual mV (1 / 2) | w5 mV (sample 2) |
+|---|---|---|---|---|---|
+| 1e-4 | 1 | 255 / 245 | 3.8125 / 9.3125 | 0.2625 / 0.3375 | 29.650 |
+| 1e-4 | 7 | 146 / 142 | 3.8125 / 9.3125 | 0.2625 / 0.3375 | 29.650 |
+| 1e-3 | 1 (CI until now) | 133 / 127 | 3.7875 / 9.3125 | 0.2625 / 0.3125 | 29.750 |
+| 1e-3 | 7 (adopted) | 66 / 67 | 3.8375 / 9.4125 | 0.3125 / 0.2625 | 29.575 |
+
+  At reltol 1e-4 the two trtol settings gave every figure equal. At 1e-3 both trtol settings stay
+  within 0.1 mV of the 1e-4 runs, so the adopted setting has the accuracy of the old one at half
+  its time. At ss_hot (12 samples, `--samples 12`, working tree with the change) every figure
+  is within 0.025 mV of the CI run of d00d1ec, each sample takes 59 to 66 s against 111 to 117 s,
+  and sample 12, which the CI run lost to an unknown dout, now completes (residual 0.5625 mV).
+- The startup and halfrate decks are bound by their 5 ps step, not by trtol: the same setting
+  saved 7 % (startup, 302 s against 325 s at tt) and 2 % (halfrate). A 20 ps step made startup
+  2.5 times faster but moved its tt code from 31 to 30, so both decks keep their 5 ps step and
+  their trtol.
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
