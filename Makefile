@@ -1,7 +1,7 @@
 SIM := build/sim
 PYTHON ?= python3
 
-.PHONY: all sim netlists check signoff test startup-tt crossings clean gds rules layout-png
+.PHONY: all sim netlists check signoff test startup-tt crossings clean gds rules layout-png plots datasheet
 
 all: netlists sim gds
 
@@ -56,6 +56,16 @@ rules: gds
 # The layout pictures in doc/ (committed; remade by hand after a layout change)
 layout-png: gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
+
+# The datasheet's curves and figure table, from a sign-off run's folder (committed; remade by
+# hand from the run that the datasheet names)
+RUN ?= build/signoff/scout_slicer
+LABEL ?= the sign-off run in $(RUN)
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
+
+datasheet:
+	$(PYTHON) doc/figure_table.py $(RUN) --label "$(LABEL)"
 
 # Each block's shortest benches at the crossings of the ranges, once, outside CI
 JOBS ?= 2

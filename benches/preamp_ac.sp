@@ -51,6 +51,15 @@ meas ac bw_lo when adb = -3 fall=1
 * variable unset, and the lines that use it then fail)
 set g_lo = "$&gain_clk_lo"
 set f_lo = "$&bw_lo"
+* RESPONSE POINTS, TEN A DECADE FROM 100 MHZ
+let response_index = 120
+while response_index <= 220
+  let response_ghz = real(frequency[response_index]) / 1e9
+  let response_gain = adiff[response_index]
+  echo "response_clk_lo_ghz_$&response_index = $&response_ghz"
+  echo "response_clk_lo_gain_$&response_index = $&response_gain"
+  let response_index = response_index + 4
+end
 * EVALUATION, LATCH DECIDED
 alterparam clkhi = 1
 reset
@@ -59,6 +68,15 @@ let adiff = mag(v(x1.op) - v(x1.on))
 meas ac gain_clk_hi find adiff at=100k
 let adb = db(adiff) - db(gain_clk_hi)
 meas ac bw_hi when adb = -3 fall=1
+* RESPONSE POINTS, TEN A DECADE FROM 100 MHZ
+let response_index = 120
+while response_index <= 220
+  let response_ghz = real(frequency[response_index]) / 1e9
+  let response_gain = adiff[response_index]
+  echo "response_clk_hi_ghz_$&response_index = $&response_ghz"
+  echo "response_clk_hi_gain_$&response_index = $&response_gain"
+  let response_index = response_index + 4
+end
 let g_lo = $g_lo
 let bw_clk_lo_ghz = $f_lo / 1e9
 let bw_clk_hi_ghz = bw_hi / 1e9

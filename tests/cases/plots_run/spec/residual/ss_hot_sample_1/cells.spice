@@ -1,0 +1,5 @@
+* The cells of bench X
+* preamp, extracted by Magic
+* strongarm, extracted by Magic
+* bias
+* trimdac
