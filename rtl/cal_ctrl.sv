@@ -1,26 +1,7 @@
+// Start-up offset calibration of the slicer: a majority-vote search of the trim code at clk / 2.
 `timescale 1ps/1ps
-// cal_ctrl: start-up offset calibration of the slicer.
-//
-// Ports (order fixed: ngspice's d_cosim maps them by position):
-//   clk       1.25 GHz slicer clock (ungated)
-//   rst_n     asynchronous reset, active low; may fall at any time, each release restarts
-//   dout      slicer decision (1 = input plus offset above zero), asynchronous to the logic
-//   short     1 = shunt switch joins gp and gn (reset and search)
-//   iso       1 = series switches open (search only)
-//   half      rounding cell of the DAC: 0 = search position, 1 = final position
-//   trim[5:0] offset-binary DAC code, 32 = mid
-//   cal_done  1 once the code is chosen and the logic clock is stopped
-//
-// Structure: reset synchroniser on the ungated clk (assert at once, release on clk);
-// clk/2 divider; latch-based clock gate (ICG) that stops the divided clock once done;
-// two-flop dout synchroniser and a 6-bit SAR on the gated divided clock. For each bit
-// k = 5..0: set bit k, wait WAIT_CYCLES, take VOTES decisions, clear bit k when at least
-// MAJORITY of them say the trimmed offset is above zero. The search ends at the largest
-// code whose trimmed offset is <= 0; half = 1 then adds half a step.
-// Timing: 1 divided cycle to open the series switches, then NBITS * (WAIT_CYCLES + VOTES)
-// = 66; with the reset synchroniser and divider, cal_done rises 68 divided cycles after
-// rst_n rises. Budget: within 128 (architecture: about 80).
 
+// Port order is fixed, since ngspice's d_cosim maps the pins by position.
 module cal_ctrl (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,41 +1,9 @@
+// Bench-side controller of the residual bench: clock, trim code and input DAC, run in d_cosim.
 `timescale 1ps/1ps
-// bisect_ctl: bench-side controller of the residual bench, run by ngspice's d_cosim (Icarus).
-//
-// It owns the bench's time line: it drives the slicer clock, the trim code and the rounding
-// cell, and a 16-bit input DAC (vin = (n - 2^15) * LSB in the deck), and reads dout through an
-// adc_bridge. All its outputs reach the circuit through the same d_cosim delay, so the times
-// below hold between them; dout comes back without that delay (T_SAMP allows for it).
-//
-// Clock: pulses of the 1.25 GHz waveform (T_HIGH high, 30 ps edges in the deck), given only
-// where a decision is wanted; between them clk stays low (the latch precharged, the output
-// latch holding its bit) while the input settles. The preamplifier's step response has a slow
-// tail (about 3 % of a step left after 550 ps, 0.17 % after 1350 ps at tt), so an input is
-// applied T_SET before the edge that decides on it.
-//
-// A decision at input v with the stored bit preset to p:
-//   if the last decision read was p, v is applied at once and its edge follows T_SET later;
-//   else a preset edge first: input P = hi + PRESET_MARGIN (p = 1) or lo - PRESET_MARGIN (p = 0)
-//   from the current bracket [lo, hi], decisive for p, applied T_PSET before the preset edge;
-//   v is applied T_IN after that edge (its evaluation has resolved) and the preset decision,
-//   read T_SAMP after its edge, must equal p.
-// Each decision is read T_SAMP after its edge; a dout that is not 0 or 1 then ends the run.
-//
-// A bisection first checks that its bracket ends (+/-BRACKET) decide 0 (low end) and 1 (high
-// end); then, where a guess is given, that center -/+ GUESS decide 0 and 1, and if so halves
-// from there, else from the whole bracket, down to RES counts.
-//
-// Phase 1: eight bisections of the trip point (vin = -Vos) with preset P1_PRESET: codes 32, 31,
-// 33, 34, 36, 40, 48 at half = 0, and 32 at half = 1, the last six with guesses from the one
-// step across the carry, trip31 - trip32 (a guess only narrows the bracket; a missed one falls
-// back to the whole bracket). The results go to residual_results.txt; then req rises and the
-// bench (ngspice stopped by req) runs the picker, which writes "code half" to
-// residual_code.txt. PICK_WAIT later the controller reads it and, phase 2, bisects at that
-// code twice, guessing the trip point at 0 +/- GUESS: with preset 0 and with preset 1; then
-// fin rises.
-// Any failure writes "error ..." to the results file and raises err (and req, to stop ngspice).
-//
-// Port order is fixed: d_cosim maps the nodes by position; a vector's first node is its MSB.
 
+// Port order is fixed: d_cosim maps the nodes by position, a vector's first node its MSB. The
+// outputs reach the circuit through one d_cosim delay and dout comes back without it, so
+// T_SAMP allows for that delay.
 module bisect_ctl (
     input  wire        dout,
     output reg         clk,
@@ -46,6 +14,10 @@ module bisect_ctl (
     output reg         err,     // the run failed: see residual_results.txt
     output reg         fin      // all bisections done
 );
+    // Clock pulses are given only where a decision is wanted; between them clk stays low (latch
+    // precharged, output latch holding) while the input settles. The preamp's step response has
+    // a slow tail (3 % of a step left after 550 ps at tt), so an input is applied T_SET before
+    // the edge that decides it.
     parameter integer T_HIGH        = 400;    // ps: clock high phase of 1.25 GHz
     parameter integer T_IN          = 250;    // ps after a preset edge: measured input applied
     parameter integer T_SET         = 1750;   // ps from an input change to the edge deciding it
@@ -183,6 +155,11 @@ module bisect_ctl (
         end
     endtask
 
+    // Phase 1: eight bisections of the trip point (vin = -Vos) at codes 32, 31, 33, 34, 36, 40,
+    // 48 and at 32 with the rounding cell set, the last six guessed from the step across the
+    // carry. req then stops ngspice while the bench runs the picker, which writes "code half"
+    // to residual_code.txt. Phase 2: two bisections at that code, with the stored bit preset
+    // to 0 and to 1; then fin. A failure writes "error ..." to the results file and raises err.
     initial begin : main
         clk  = 1'b0;
         trim = 6'd32;

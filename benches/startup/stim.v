@@ -1,15 +1,6 @@
+// Bench-side stimulus of the startup bench: PRBS7 data and the two resets.
 `timescale 1ps/1ps
-// stim: bench-side stimulus of the startup bench (runs in ngspice's d_cosim, Icarus, inside
-// startup_top with the calibration logic). Not part of the IP. The deck itself compares dout
-// with the data (meas ... find ... at= on the analog waveforms), so no decision is judged here.
-//
-//  - data: a PRBS7 (x^7 + x^6 + 1) that advances at every falling clk edge from time zero, so
-//    upstream data is present in reset, during the search and after it (finding R4: the series
-//    switches must keep it off the preamp during the search). big = 1 until cal_done rises (the
-//    bench's input then carries +/-100 mV), 0 afterwards (+/-10 mV, the specification's PRBS).
-//  - rst_n: low from 0 to RST1_END_PS; low again SECOND_RESET_CYCLES rising clk edges after the
-//    first cal_done, for RST2_LEN_PS (finding R8: a second reset after done must give a second
-//    calibration).
+
 module stim (
     input  wire clk,
     input  wire cal_done,
@@ -31,16 +22,20 @@ module stim (
         #(RST1_END_PS) rst_n = 1'b1;
     end
 
+    // PRBS7 (x^7 + x^6 + 1) on every falling edge from time zero, so upstream data is present
+    // in reset and during the search, when the series switches must keep it off the preamp
     always @(negedge clk) begin
         lfsr <= {lfsr[5:0], lfsr[6] ^ lfsr[5]};
         data <= lfsr[6];
     end
 
+    // +/-100 mV data until the first cal_done, then the 10 mV PRBS
     always @(posedge cal_done) if (!done_seen) begin
         done_seen <= 1'b1;
         big <= 1'b0;
     end
 
+    // second reset after the deck's compared decisions
     always @(posedge clk) if (done_seen) begin
         since_done <= since_done + 1;
         if (since_done == SECOND_RESET_CYCLES) begin
