@@ -490,6 +490,94 @@ signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
   2.5 times faster but moved its tt code from 31 to 30, so both decks keep their 5 ps step and
   their trtol.
 
+## 21. cal_ctrl through the OpenROAD flow
+flow/run.py runs the stock flow (ihp-sg13g2, sg13g2_stdcell, CORNERS slow fast, a 5 % derate)
+into an emptied build/flow, then times each corner in its own OpenROAD session on the routed
+and extracted design. Figures from `signoff sim signoff/scout_slicer.toml flow --corner tt` on
+the working tree of commit 66b2c83: 0 routing violations, setup slack 0.046 ns (slow; 0.518 ns
+fast), hold slack 0.119 ns (fast; 0.290 ns slow), no unconstrained endpoint and a clean
+check_setup at both corners. It takes 74 s of CPU on one thread.
+- The divided clock on the gate's output: check_setup ran over 10 minutes without an answer and
+  the gate's enable latch had no clock, since the latch is clocked from the divider's output.
+  A combinational clock on the gate's output stopped the divided clock there, so no gating check
+  was inferred. We declare the divided clock on the divider's output and let it reach the SAR
+  through the gate; the gating check then reads +0.16 ns setup (slow) and +0.12 ns hold (fast).
+- Clock-tree buffers inside the divider's loop: CTS built a tree on the divider's output, whose
+  feedback inverter is a sink, and put 0.5 ns of buffers inside the 0.8 ns loop (setup -0.21 ns,
+  then congestion in global routing). Trees are now built on clk and the gate's output only.
+- Reset release: -0.57 ns removal slack from rst_sync_n to the SAR at slow. The synchronised
+  reset holds the divider low until its own release, so the divided clock can't rise on the clk
+  edge that releases it; that hold check is declared false from the synchroniser's flop.
+- Latch borrowing: the enable latch borrows 0.29 ns (0.67 ns allowed), so OpenSTA gives its input
+  zero slack. The timing script counts a latch input only when its slack is negative.
+- Thin setup margin: with both corners loaded, as the flow's repair has them, the gating check
+  reads -0.17 ns (latencies mixed across corners), and the repair buffers other paths. Six
+  settings of margin, density, repair sequence and tree gave -0.070 to +0.046 ns at slow; we
+  kept margin 0.05 and density 0.6 (+0.046 ns, repeatable on one thread). The critical path is
+  the SAR's next-state logic (phase to state, 1.37 ns at slow), so more margin needs an RTL
+  change such as registering the last-phase compare a cycle early.
+
+## 22. The logic's self-checking bench
+benches/logic/run.py runs cal_ctrl around the real-number model in Icarus: 32 cases and 34
+calibrations (offsets of both signs, both ends of the range and beyond, near a code boundary and
+the carry, unequal bit weights, a second reset after done, resets during the search), and the
+reset test. Figures from `signoff sim signoff/scout_slicer.toml logic`: 0 failures, 0 unknown
+outputs, done 68 divided cycles after reset.
+- A noise-free model hid vote and wait slips: MAJORITY 3 or 5, six votes and WAIT_CYCLES 1 to 3
+  all passed, because every vote agrees when decisions are clean and settle at once. The bench
+  now inverts chosen decisions (2 or 3 wrong votes of 7 in a bit) and shows the model a new
+  code only 3.2 ns after it changes, so a short wait votes on stale decisions.
+- Clipped pulses of the gated clock were invisible in zero-delay simulation (the flops still
+  clocked), so a gate latch in the wrong phase passed. The bench counts gated-clock pulses
+  shorter than 700 ps.
+- Slips tried on copies of rtl/cal_ctrl.sv, each caught: polarity inverted (66 failures),
+  MAJORITY 3 or 5, six or eight votes, WAIT_CYCLES 0 to 3, bit order reversed, next bit never
+  set, last bit skipped, votes not cleared, wrong reset code, half or trim not reset (reset
+  test), SAR flops reset synchronously, reset synchroniser not asynchronous, gate never closing,
+  gate latch in the wrong phase or bypassed, iso, short or half wrong. Not caught: a one-flop
+  dout synchroniser, since RTL simulation has no metastability. The planted logic fault is the
+  polarity slip (tests/faults/cal_ctrl_polarity.patch).
+
+## 23. The real-number model and its bench
+model/slicer_model.sv carries the offset, each trim bit's weight and the rounding cell's, the
+delay t = t0 + tau ln(vref / |v|) (floored at large overdrive, and dout held where it passes
+the end of evaluation plus the output latch's delay) and one seeded Gaussian noise draw a
+decision. benches/model/run.py takes its parameters from block simulations at the corner: the
+delay at 3, 5, 7, 14, 20 and 40 mV from one transient of the whole slicer with the extracted
+core (worse edge, never 10 mV), offset and weights at DC, noise by the .noise method of
+benches/noise.sp (an estimate, the preamp's noise only), the preamp and DAC sigmas from 24
+mismatched copies, and the latch's own offset sigma from 16 mismatched StrongARM latches
+bisected in parallel behind a 1.8 kohm / 20 fF stand-in source and referred to the input by the
+nominal gain. Figures from `signoff sim signoff/scout_slicer.toml model --corner C` on the
+working tree of commit 66b2c83:
+
+| Corner | delay_error_pct | yield_pct | 10 mV, transistors / model (ps) | t0, tau (ps) | sigma untrimmed (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.29 | 99.8 | 276.2 / 279.7 | 277.6, 28.5 | 3.72 | 86 |
+| ss_cold | 0.58 | 99.4 | 410.5 / 412.9 | 410.2, 35.4 | 3.56 | 89 |
+| ss_hot | 0.18 | 99.8 | 431.3 / 432.1 | 428.8, 38.7 | 3.77 | 76 |
+| ff_cold | 1.80 | 99.6 | 187.1 / 190.5 | 189.1, 20.2 | 3.89 | 92 |
+| ff_hot | 2.50 | 99.8 | 214.4 / 219.8 | 217.9, 25.5 | 4.29 | 91 |
+
+- A 1 ps step took 52 s for the delay transient; 10 ps takes 12 s and moves every delay by at
+  most 0.9 ps.
+- ngspice 45's .meas does not read a number with both an exponent and a unit suffix
+  (`1.05e+04p`), so the bench reads the delays from wrdata.
+- 24 mismatched copies in one DC sweep fell into gmin stepping whenever one copy failed to
+  converge as a DAC cell turned on (100 s at ss_cold). The copies now step through the codes in
+  a transient (44 to 47 s at every corner), whose sigmas agree with the DC sweep's to 0.5 % at tt.
+- Reading the latch offset from dout gave sigma 3.45 mV at ss_cold against 8.3 mV at tt: slow
+  decisions had not reached dout before the next input step, and the output latch held its bit
+  inside its dead band. The bench samples the sign of the split lp - ln just before evaluation
+  ends; ss_cold then gives 6.96 mV, following tt instance by instance.
+- The model reads 1.3 to 2.5 % slow at 10 mV, partly because the nominal DC offset (+0.71 mV at
+  code 32, rounding cell final) puts 9.3 mV on one edge while the transistors' two edges differ
+  by only 0.4 ps. We kept the fit against the overdrive that the model sees (offset included).
+- Known limits: the model's dead band comes out in microvolts, against the output latch's
+  0.5 to 1 mV at the slicer input at ss_cold (memory_mv of the residual bench), so yield_pct
+  leaves it out. Offsets and weights are drawn independently at the measured sigmas; the copies
+  show correlations that the draw leaves out.
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
