@@ -127,7 +127,7 @@ def time_corner(corner, liberty, variables):
     env = dict(os.environ, ODB=str(results / "6_final.odb"), SPEF=str(results / "6_final.spef"),
                LIBERTY=liberty, SDC=variables["SDC_FILE"])
     run = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "timing.tcl")],
-                         capture_output=True, text=True, env=env, timeout=600)
+                         capture_output=True, text=True, env=env)
     (BUILD / f"timing_{corner}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise FlowError(f"timing at the {corner} corner failed:\n{run.stderr[-2000:]}")

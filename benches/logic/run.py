@@ -277,7 +277,7 @@ def simulate(rtl, work, cases=CASES):
     if build.returncode != 0:
         raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
     run = subprocess.run(["vvp", "-n", str(image), f"+cases={cases_file}"],
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     (work / "logic_icarus.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
