@@ -1,11 +1,3 @@
-"""Tests of rtl/cal_ctrl.sv: Icarus bench around a behavioural comparator
-(tests/cases/cal_ctrl_tb.sv), one closed loop under ngspice d_cosim
-(tests/cases/cal_ctrl_cosim.cir), and synthesis in yosys.
-
-Comparator of the bench: Vos(c, h) = offset + 1 mV * (c - 32) + 0.5 mV * h, dout = Vos > 0.
-The search must end at the largest code c with Vos(c, 0) <= 0 (0 if none), then half = 1.
-"""
-
 import re
 import shutil
 import subprocess
@@ -51,7 +43,10 @@ def run_tb(image, *plusargs):
     return codes, halves, cycles
 
 
-# (offset mV, code): both signs, near mid, and both range ends (just inside and beyond)
+# (offset mV, code): both signs, near mid, and both range ends (just inside and beyond).
+# The bench's comparator has Vos(c, h) = offset + 1 mV * (c - 32) + 0.5 mV * h and dout = 1
+# when Vos > 0. The search must end at the largest c with Vos(c, 0) <= 0 (0 if none), then
+# set half.
 OFFSETS = [
     (0.3, 31),     # Vos(31) = -0.7, Vos(32) = +0.3
     (-0.3, 32),    # Vos(32) = -0.3, Vos(33) = +0.7

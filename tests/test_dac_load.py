@@ -1,15 +1,3 @@
-"""Tests of the dac_load bench (benches/dac_load.sp): its admittance arithmetic and its choice of
-the worse output, on stand-in cells of known R and C (tests/cases/dac_load_standin.spice), and its
-failure when the DAC is missing. Each run is a plain ngspice deck of a second or less.
-
-Known answers: a DAC of 10 fF and 20 kohm at op and 6 fF and 40 kohm at on gives c_op_ff 10,
-r_op_kohm 20, c_on_ff 6, r_on_kohm 40, c_ff 10 (the larger), r_kohm 20 (the smaller); swapped
-between the outputs, the per-output figures swap and the worse ones stay; with the larger C on op
-and the smaller R on on, the worse figures come one from each output. The stand-in's outputs
-sit at 0.90 V (op) and 0.85 V (on), which the bench must read from X1. Tolerances are 1 %, far
-below a factor of 2 or a swapped sign.
-"""
-
 import re
 import shutil
 import subprocess
@@ -66,7 +54,7 @@ CASES = [
 def test_known_answer(tmp_path, dac, want):
     rc, f = run_bench(tmp_path, *dac)
     assert rc == 0
-    assert close(f["vop_v"], 0.90) and close(f["von_v"], 0.85)
+    assert close(f["vop_v"], 0.90) and close(f["von_v"], 0.85)   # stand-in outputs, read from X1
     for name, value in want.items():
         assert close(f[name], value), (name, f.get(name), value)
 

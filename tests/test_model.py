@@ -1,21 +1,3 @@
-"""Tests of the model bench (benches/model/run.py, model_tb.sv) and the model itself
-(model/slicer_model.sv); no transistor simulation, Icarus only.
-
-Known answers:
-- delay: t = t0 + tau * ln(vref / |v|), t0 = 300 ps, tau = 40 ps, vref = 10 mV. With
-  Vos(32, 1) = +1 mV and +/-10 mV in, the rising decision sees 11 mV (296.188 ps) and the
-  falling one 9 mV (304.214 ps), so the falling edge is the worse one; a model that took
-  vin - Vos would make the rising edge the slower one.
-- calibration, ideal weights 1, 2, 4, 8, 16, 32 mV and wh 0.5 mV: vos +5.3 mV gives the
-  largest code with Vos(c, 0) <= 0, 5.3 + (c - 32) <= 0, so 26, and Vos(26, 1) = -0.2 mV;
-  vos -5.3 mV gives 37 and +0.2 mV. Doubled weights would give 29 and 35.
-- the weight set of tests/test_picker.py (w = 1, 2, 3.2, 8, 27.2, 32 mV, wh 0.5 mV) with vos
-  +5.5 mV gives code 15: Vos(15, 1) = 5.5 + 1 + 2 + 3.2 + 8 - 32 + 0.5 = -11.8 mV; the
-  reversed list gives code 0.
-- noise: 1 mV overdrive against 1 mV rms gives ones with probability Phi(1) = 0.841; rms
-  0.5 or 2 mV would give 0.977 or 0.691.
-"""
-
 import math
 import random
 import shutil
@@ -278,7 +260,7 @@ def model_file(path, lines):
     return path
 
 
-HEAD = ["delay 300 40 0.01 0 700", "noise 0"]
+HEAD = ["delay 300 40 0.01 0 700", "noise 0"]    # t0 ps, tau ps, vref V, floor ps, cap ps
 
 
 def nominal_line(vos_mv, w_mv=IDEAL_MV, wh_mv=0.5):
@@ -288,7 +270,8 @@ def nominal_line(vos_mv, w_mv=IDEAL_MV, wh_mv=0.5):
 
 def test_model_delay_known_answer(tmp_path):
     need_icarus()
-    # Vos(32, 1) = vos + wh = +1 mV
+    # Vos(32, 1) = vos + wh = +1 mV, so with 10 mV in the rising decision sees 11 mV and the
+    # falling one 9 mV. A model that took vin - Vos would make the rising edge the slower one.
     infile = model_file(tmp_path / "in.txt", HEAD + [nominal_line(0.5), "overdrive 0.01 6"])
     rise, fall = bench.parse_model_delay(bench.icarus(tmp_path, "d", infile, "delay"), 6)
     assert rise[2] == pytest.approx(300.0 - 40.0 * math.log(1.1), abs=0.01)
@@ -318,6 +301,10 @@ def sample_line(i, vos_mv, w_mv=IDEAL_MV, wh_mv=0.5, seed=1):
 
 def test_model_calibration_known_codes(tmp_path):
     need_icarus()
+    # Ideal weights: +5.3 mV ends at the largest c with 5.3 + (c - 32) <= 0, so 26, and
+    # Vos(26, 1) = -0.2 mV. -5.3 mV gives 37 and +0.2 mV. Doubled weights would give 29 and 35.
+    # The weights of test_picker.py give 15 at +5.5 mV, with
+    # Vos(15, 1) = 5.5 + 1 + 2 + 3.2 + 8 - 32 + 0.5 = -11.8 mV, and 0 in reverse order.
     infile = model_file(tmp_path / "s.txt", HEAD + [
         sample_line(0, 5.3), sample_line(1, -5.3),
         sample_line(2, 5.5, [1.0, 2.0, 3.2, 8.0, 27.2, 32.0]),
@@ -343,6 +330,8 @@ def test_model_noise_is_seeded(tmp_path):
 
 def test_model_noise_rms(tmp_path):
     need_icarus()
+    # 1 mV overdrive against 1 mV rms gives ones with probability Phi(1) = 0.841. An rms of 0.5
+    # or 2 mV would give 0.977 or 0.691.
     image = tmp_path / "noise.vvp"
     comp = subprocess.run(["iverilog", "-g2012", "-o", str(image),
                            str(CASES / "model_noise_tb.sv"), str(bench.MODEL)],

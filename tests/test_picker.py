@@ -1,34 +1,3 @@
-"""Tests of the residual bench's code picker (benches/residual/picker.py, picker_tb.sv).
-
-Non-linear weight set used below (1 unit = 1 mV): bit 4 weighs 1.7 of its ideal 16 units,
-bit 2 0.8 of its ideal 4; the others are ideal:
-    w0 = 1.0, w1 = 2.0, w2 = 3.2, w3 = 8.0, w4 = 27.2, w5 = 32.0, wh = 0.5
-Vos(c, 0) = offset32 + sum_k w_k * (b_k(c) - b_k(32)).
-
-offset32 = +5.5 mV, worked by hand (the SAR keeps a bit while Vos <= 0):
-    32 (100000): 5.5                      > 0  clear b5
-    16 (010000): 5.5 - 32 + 27.2 = +0.7   > 0  clear b4
-     8 (001000): 5.5 - 32 + 8   = -18.5  <= 0  keep b3
-    12 (001100): -18.5 + 3.2    = -15.3  <= 0  keep b2
-    14 (001110): -15.3 + 2      = -13.3  <= 0  keep b1
-    15 (001111): -13.3 + 1      = -12.3  <= 0  keep b0      -> code 15
-  A uniform-step picker (offset32 + (c - 32) * 1 mV) gives 26; codes 16..31 all sit above
-  zero here (the oversized bit 4 leaves a gap), so 15 is what the chip would pick.
-
-offset32 = -5.5 mV:
-    32: -5.5                 <= 0  keep b5
-    48: -5.5 + 27.2 = +21.7   > 0  clear b4
-    40: -5.5 + 8    = +2.5    > 0  clear b3
-    36: -5.5 + 3.2  = -2.3   <= 0  keep b2
-    38: -2.3 + 2    = -0.3   <= 0  keep b1
-    39: -0.3 + 1    = +0.7    > 0  clear b0                 -> code 38
-  Uniform step gives 37 (the light bit 2 lets code 38 stay below zero).
-
-The same weights in reverse order (w0 = 32 ... w5 = 1) give 0 for +5.5 mV, so a swapped
-weight list is caught; the sign of the offset moves the code from 15 to 38, so a swapped sign
-is caught; doubling all weights moves +5.5 mV to code 29 under ideal weights (see below).
-"""
-
 import os
 import shutil
 import subprocess
@@ -43,7 +12,7 @@ PICKER = REPO / "benches" / "residual" / "picker.py"
 sys.path.insert(0, str(PICKER.parent))
 import picker  # noqa: E402
 
-NONLINEAR = [1.0, 2.0, 3.2, 8.0, 27.2, 32.0]
+NONLINEAR = [1.0, 2.0, 3.2, 8.0, 27.2, 32.0]     # bit 4 at 1.7 and bit 2 at 0.8 of ideal
 IDEAL = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
 CYCLES_TO_DONE = 68
 
@@ -53,6 +22,13 @@ def uniform_step_code(offset32_mv, step_mv=1.0):
     return max([c for c in range(64) if offset32_mv + (c - 32) * step_mv <= 0], default=0)
 
 
+# EXPECTED SEARCH
+# The search keeps a bit while Vos(c, 0) = offset32 + sum_k w_k * (b_k(c) - b_k(32)) <= 0.
+# Codes tried and Vos(c, 0) in mV:
+#   +5.5 mV   32 +5.5, 16 +0.7, 8 -18.5, 12 -15.3, 14 -13.3, 15 -12.3     -> 15
+#   -5.5 mV   32 -5.5, 48 +21.7, 40 +2.5, 36 -2.3, 38 -0.3, 39 +0.7       -> 38
+# Every code from 16 to 31 sits above zero at +5.5 mV, because the oversized bit 4 leaves a
+# gap, and the light bit 2 keeps 38 below zero at -5.5 mV. A uniform 1 mV step gives 26 and 37.
 @pytest.mark.parametrize("offset32,code,uniform", [(5.5, 15, 26), (-5.5, 38, 37)])
 def test_nonlinear_weights(tmp_path, offset32, code, uniform):
     result = picker.pick(offset32, NONLINEAR, 0.5, tmp_path)

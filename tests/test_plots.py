@@ -1,18 +1,3 @@
-"""Tests of the datasheet's readers (doc/run_folder.py, doc/figure_table.py, doc/plots.py) on a
-small run folder of known figures (tests/cases/plots_run, with tests/cases/plots_config.toml), and
-of the preamp_ac bench's response points on a stand-in of known gain and pole
-(tests/cases/plots_preamp_standin.spice).
-
-Known answers: clk_to_q 276 ps at tt and 431.7 at ss_hot (the larger is the worst, and equals the
-report's figure); trim_range 29.83 and 34.29 mV (the smaller is the worst); residual_offset 0.3
-and 1.2 mV at tt (worst 1.2 whichever order), 1.9 mV at ss_hot with one run stopped (shown as
-1 of 2); untrimmed_offset 3.0 and -1.0 mV at tt (sample sigma 2.828, where a population sigma
-would give 2.0); logic_bench not yet run. Offset against code with Vos(32) = 1 mV and weights
-1, 2, 4, 8, 16, 32 mV: -31 mV at code 0, 0 at 31, 32 at 63. Model delay with t0 250 ps, tau 30 ps
-at 10 mV: 319.08 ps at 1 mV, 180.92 ps at 100 mV. The stand-in preamp has a gain of 4 and a pole
-at 2 GHz, so 2.83 at 1.995 GHz.
-"""
-
 import json
 import math
 import re
@@ -55,6 +40,8 @@ def test_table_known_answers():
     text = figure_table.table(str(RUN), "a case run", str(CONFIG))
     rows = table_rows(text)
     # Row | Limit | tt | ss_hot | Unit | Source | Status
+    # The case run has residual_offset 0.3 and 1.2 mV at tt, and untrimmed_offset 3.0 and
+    # -1.0 mV at tt.
     assert rows["clk_to_q"][1:7] == ["at most 400", "276", "431.7", "ps", "extraction", "unmet, pending"]
     assert rows["trim_range"][1:7] == ["at least 24", "29.83", "34.29", "mV", "schematic", "met"]
     assert rows["residual_offset, worst of 2 samples"][2:4] == ["1.2", "1.9 (1 of 2)"]
@@ -77,6 +64,7 @@ def test_worst_in_both_orders():
 
 
 def test_sigma_is_the_sample_one():
+    # a population sigma would give 2.0
     assert abs(rf.sigma([3.0, -1.0]) - 2.8284) < 1e-3
 
 
@@ -91,6 +79,7 @@ def test_offset_against_code():
 
 
 def test_delay_fit():
+    # t0 250 ps and tau 30 ps, referred to 10 mV
     assert abs(plots.delay_fit(1, 250, 30) - 319.08) < 0.01
     assert abs(plots.delay_fit(100, 250, 30) - 180.92) < 0.01
     assert abs(plots.delay_fit(-1, 250, 30) - 319.08) < 0.01
@@ -154,6 +143,7 @@ def test_preamp_response_points_of_the_bench(tmp_path):
     for phase in ("lo", "hi"):
         freqs = [f for f, _ in data[phase]]
         assert len(freqs) == 26 and abs(freqs[0] - 0.1) < 1e-6 and freqs == sorted(freqs)
+        # the stand-in has a gain of 4 and a pole at 2 GHz
         near_pole = [g for f, g in data[phase] if abs(f - 1.99526) < 1e-4]
         expected = 4 / math.sqrt(1 + (1.99526 / 2) ** 2)
         assert len(near_pole) == 1 and abs(near_pole[0] - expected) < 0.01 * expected
@@ -207,7 +197,7 @@ def test_garbled_run_folder_name_fails(tmp_path):
 def test_report_that_disagrees_with_the_runs_fails(tmp_path):
     run = copy_run(tmp_path)
     report = json.loads((run / "report.json").read_text())
-    report["figures"]["spec.clk_to_q"] = 276.0
+    report["figures"]["spec.clk_to_q"] = 276.0          # the runs' worst is 431.7
     (run / "report.json").write_text(json.dumps(report))
     with pytest.raises(rf.RunError, match="report.json"):
         figure_table.table(str(run), "x", str(CONFIG))

@@ -1,56 +1,3 @@
-"""Tests of the residual bench (benches/residual/run.py, bisect_ctl.v, residual.sp.in).
-
-End-to-end runs use the behavioural stand-in tests/cases/residual_standin.spice in place of
-slicer_analog (about a second each) and the real picker (cal_ctrl in Icarus). The stand-in's
-Vos(c, h) = vos0 + sum_k w_k b_k + a45 b4 b5 + wh h + (m1 if dout else m0), in mV:
-    w = 1.02 2.11 4.05 8.3 16.4 32.9, wh = 0.55, vos0 = Vos(32,0) - 32.9.
-The bench measures w4 from code 32, where b5 = 1, so it reads 16.4 + a45. It takes bit 5's
-weight at the carry: Vos(31,0) = vos0 + 31.88 (b5 = 0, no a45 term), so
-    w5 = Vos(32,0) - Vos(31,0) + (w0 + ... + w4) = 32.9 - 31.88 + 31.88 + a45 = 32.9 + a45,
-and the model offset32 + sum_k w_k (b_k(c) - b_k(32)) is then exact at every code from 16 up
-(a45 low at 0..15). The old w5 = Vos(32,0) - Vos(0,0) = 32.9 put codes 16..31 a45 high.
-Phase 1 presets the stored bit to 0, so its offsets carry m0 (which cancels in the weights).
-Worked by hand (the search keeps a bit while the model's offset <= 0, with the measured
-weights):
-
-case pos: Vos(32,0) = +4.30, a45 = 0.6 (w4 read 17.0, w5 33.5), no memory.
-    32: 4.30 > 0 clear b5; 16: 4.30 - 33.5 + 17.0 = -12.2 keep; 24: -3.9 keep;
-    28: +0.15 clear; 26: -1.79 keep; 27: -0.77 keep                          -> code 27
-    Vos(27,1) = -28.6 + 1.02 + 2.11 + 8.3 + 16.4 + 0.55 = -0.22, as the model predicts
-    (-0.77 + 0.55); under the old w5 it predicted +0.38.
-case neg: Vos(32,0) = -6.5, a45 = 0.6 (codes above 32: w5 plays no part).
-    32: -6.5 keep; 48: +10.5 clear; 40: +1.8 clear; 36: -2.45 keep; 38: -0.34 keep;
-    39: +0.68 clear                                                          -> code 38
-    Vos(38,1) = -39.4 + 32.9 + 4.05 + 2.11 + 0.55 = +0.21
-case mem_p1 (preset 1 worse): Vos(32,0) = +4.30, a45 = 0.6, m1 = +1.3, m0 = -0.2.
-    offset32 read 4.10, Vos(31,0) read 3.08 -> 16: -12.4; 24: -4.1; 28: 3.08 - 1.02 - 2.11
-    = -0.05 keep; 30: +2.06 clear; 29: +0.97 clear                           -> code 28
-    (the bisections' 25 uV grid reads -0.0125 at 28, on the stand-in every run alike; the
-    m0 in every phase-1 offset puts the pick one above the memoryless search's 27)
-    Vos(28,1) = -28.6 + 4.05 + 8.3 + 16.4 + 0.55 = +0.70
-    residual_p0 = 0.70 - 0.2 = +0.50, residual_p1 = 0.70 + 1.3 = +2.00, residual 2.00
-case mem_a45: Vos(32,0) = +4.30, a45 = 1.5 (w4 read 17.9, w5 34.4), m1 = +0.3, m0 = -0.2.
-    a45 cancels below 32: 16: 4.10 - 34.4 + 17.9 = -12.4, and on as mem_p1   -> code 28
-    (the old w5 put codes 16..31 1.5 mV high and picked 26)
-    residual_p0 = +0.50, residual_p1 = 0.70 + 0.3 = +1.00, residual 1.00
-case mem_p0 (preset 0 worse): Vos(32,0) = -6.8, a45 = 0.6, m1 = 0, m0 = -0.2.
-    offset32 read -7.0 -> 32 keep; 48: +10.0 clear; 40: +1.3 clear; 36: -2.95 keep;
-    38: -0.84 keep; 39: +0.18 clear                                          -> code 38
-    Vos(38,1) = -6.8 + 4.05 + 2.11 + 0.55 = -0.09
-    residual_p0 = -0.29, residual_p1 = -0.09, residual 0.29
-case carry (the MSB compressed as on the circuit at tt): Vos(32,0) = +0.70,
-    a45 = 1.02 = 32.9 - 31.88, so the old w5 = 32.9 equals w0 + ... + w4 as read
-    (1.02 + 2.11 + 4.05 + 8.3 + 17.42) and gave the model no step across 31 -> 32, where the
-    stand-in steps 1.02. New w5 = 33.92.
-    The search on the stand-in itself: 32: +0.70 clear; 16: 0.70 - 32.9 + 16.4 = -15.8
-    keep; 24: -7.5 keep; 28: -3.45 keep; 30: -1.34 keep; 31: -0.32 keep      -> code 31
-    The model: 16: 0.70 - 33.92 + 17.42 = -15.8 and on, the same values      -> code 31
-    Vos(31,1) = -0.32 + 0.55 = +0.23, residual 0.23 with either preset.
-    The old model put 16..31 1.02 high: 30: -0.32 keep; 31: +0.70 clear      -> code 30
-The bisection's interval is 25 uV, so each offset is within 12.5 uV; tolerances below are
-30 uV on an offset and 50 uV on a difference, far below a factor of 2 or a swapped sign.
-"""
-
 import importlib.util
 import os
 import subprocess
@@ -66,11 +13,18 @@ _spec = importlib.util.spec_from_file_location("residual_run", RUN)
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
+# STAND-IN (mV)
+# The end-to-end runs use tests/cases/residual_standin.spice in place of slicer_analog and the
+# real picker. Phase 1 presets the stored bit to 0, so its offsets carry m0, which cancels in
+# the weights.
 W = [1.02, 2.11, 4.05, 8.3, 16.4, 32.9]
 WH = 0.55
-TOL = 0.03
-OFF_GRID = 0.00173
-TOL_DIFF = 0.05
+
+# TOLERANCES AND GRID OFFSET (mV)
+# The 25 uV bisection interval puts each offset within 12.5 uV of the stand-in's.
+TOL = 0.03                  # on an offset
+OFF_GRID = 0.00173          # off the input DAC's 6.25 uV grid
+TOL_DIFF = 0.05             # on a difference of two offsets
 
 
 def standin(tmp_path, vos32, a45=0.6, m1=0.0, m0=0.0, w=W):
@@ -102,7 +56,11 @@ def run_bench(tmp_path, netlist, header=CASES / "residual_header.spice"):
 
 
 def check_common(figs, vos32_read, a45):
-    """Offset at 32 as read; w4 and w5 both read a45 above the stand-in's 16.4 and 32.9."""
+    """Offset at 32 as read; w4 and w5 both read a45 above the stand-in's 16.4 and 32.9.
+
+    w4 is read from code 32, where b5 = 1. w5 is read at the carry, where Vos(31, 0) = vos0 +
+    31.88 has no a45 term, so the picker's model is exact from code 16 up and a45 low below 16.
+    """
     assert figs["untrimmed_mv"] == pytest.approx(vos32_read, abs=TOL)
     for k, w in enumerate(W[:4] + [W[4] + a45, W[5] + a45]):
         assert figs["w%d_mv" % k] == pytest.approx(w, abs=TOL_DIFF), k
@@ -115,6 +73,10 @@ def check_common(figs, vos32_read, a45):
 # ---------------------------------------------------------------- end to end on the stand-in
 
 def test_positive_offset(tmp_path):
+    # Vos(32, 0) = +4.30 and a45 = 0.6 (w4 reads 17.0, w5 33.5), no memory.
+    # Codes tried: 32 +4.30, 16 -12.2, 24 -3.9, 28 +0.15, 26 -1.79, 27 -0.77 -> 27.
+    # Vos(27, 1) = -28.6 + 1.02 + 2.11 + 8.3 + 16.4 + 0.55 = -0.22, as the model predicts
+    # (-0.77 + 0.55). A w5 taken as Vos(32, 0) - Vos(0, 0) would predict +0.38.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, 4.30, 0.6)
@@ -135,6 +97,9 @@ def test_run_folder_with_capitals(tmp_path):
 
 
 def test_negative_offset(tmp_path):
+    # Vos(32, 0) = -6.5 and a45 = 0.6. Above 32, w5 plays no part.
+    # Codes tried: 32 -6.5, 48 +10.5, 40 +1.8, 36 -2.45, 38 -0.34, 39 +0.68 -> 38.
+    # Vos(38, 1) = -39.4 + 32.9 + 4.05 + 2.11 + 0.55 = +0.21
     proc, figs = run_bench(tmp_path, standin(tmp_path, -6.5))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, -6.5, 0.6)
@@ -144,6 +109,13 @@ def test_negative_offset(tmp_path):
 
 
 def test_memory_preset1_worse(tmp_path):
+    # Vos(32, 0) = +4.30, a45 = 0.6, m1 = +1.3 and m0 = -0.2, so offset32 reads 4.10 and
+    # Vos(31, 0) 3.08.
+    # Codes tried: 32 +4.10, 16 -12.4, 24 -4.1, 28 -0.05, 30 +2.06, 29 +0.97 -> 28.
+    # The m0 in every phase-1 offset puts the pick one above the memoryless search's 27. At 28
+    # the bisections' 25 uV grid reads -0.0125, the same on every run of the stand-in.
+    # Vos(28, 1) = -28.6 + 4.05 + 8.3 + 16.4 + 0.55 = +0.70, so the presets give
+    # 0.70 - 0.2 = +0.50 and 0.70 + 1.3 = +2.00.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, m1=1.3, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, 4.10, 0.6)
@@ -156,7 +128,10 @@ def test_memory_preset1_worse(tmp_path):
 
 
 def test_memory_bit4_interaction(tmp_path):
-    # a45 = 1.5 no longer moves the pick below 32 (the old w5 gave 26)
+    # Vos(32, 0) = +4.30, a45 = 1.5 (w4 reads 17.9, w5 34.4), m1 = +0.3 and m0 = -0.2.
+    # a45 cancels below 32 (16: 4.10 - 34.4 + 17.9 = -12.4), and the search runs on as in the
+    # preset-1 case to 28. A w5 taken as Vos(32, 0) - Vos(0, 0) would put codes 16 to 31
+    # 1.5 mV high and pick 26. The presets give +0.50 and 0.70 + 0.3 = +1.00.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=1.5, m1=0.3, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, 4.10, 1.5)
@@ -167,6 +142,9 @@ def test_memory_bit4_interaction(tmp_path):
 
 
 def test_memory_preset0_worse(tmp_path):
+    # Vos(32, 0) = -6.8, a45 = 0.6, m1 = 0 and m0 = -0.2, so offset32 reads -7.0.
+    # Codes tried: 32 -7.0, 48 +10.0, 40 +1.3, 36 -2.95, 38 -0.84, 39 +0.18 -> 38.
+    # Vos(38, 1) = -6.8 + 4.05 + 2.11 + 0.55 = -0.09, so the presets give -0.29 and -0.09.
     proc, figs = run_bench(tmp_path, standin(tmp_path, -6.8, m1=0.0, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, -7.0, 0.6)
@@ -179,8 +157,11 @@ def test_memory_preset0_worse(tmp_path):
 
 
 def test_compressed_msb_carry(tmp_path):
-    # a45 = 32.9 - 31.88: Vos(32) - Vos(0) equals w0 + ... + w4 as read, so the old w5 saw no
-    # step across 31 -> 32 and picked 30; the search on the stand-in ends at 31
+    # The MSB is compressed as on the circuit at tt. With a45 = 1.02 = 32.9 - 31.88, Vos(32) -
+    # Vos(0) equals w0 + ... + w4 as read (1.02 + 2.11 + 4.05 + 8.3 + 17.42), so a w5 taken
+    # from it sees no step across 31 -> 32 and picks 30. The carry gives w5 = 33.92.
+    # Codes tried, on the stand-in and in the model alike: 32 +0.70, 16 -15.8, 24 -7.5,
+    # 28 -3.45, 30 -1.34, 31 -0.32 -> 31. Vos(31, 1) = -0.32 + 0.55 = +0.23 with either preset.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 0.70, a45=1.02))
     assert proc.returncode == 0, proc.stderr
     check_common(figs, 0.70, 1.02)

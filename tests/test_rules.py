@@ -1,13 +1,3 @@
-"""Tests of layout/rules.py on small layouts drawn here, each just inside and just outside its rule.
-
-LU.b: a 1 um N+ square whose far edge lies 19.9 or 20.1 um from a contacted p+ tie, straight
-out and on the diagonal (a square reach would pass 20.1 on the diagonal); a tie with no contact
-does not count; N+ in an NWell is no concern. Wide lines: a line just over and exactly at the
-width limit beside a narrow one, at the least space and 0.01 um under it, with a run just
-under and just over the limit, with the wide line below and above; a neighbour that overlaps the
-wide line by 0.9 or 1.1 um. A missing file, a file that is no GDS and a GDS of two top cells fail.
-"""
-
 import subprocess
 import sys
 from pathlib import Path
@@ -51,6 +41,7 @@ def nplus(x, y):
 
 
 # LU.b
+# A 1 um N+ square whose far edge lies 19.9 or 20.1 um from a contacted p+ tie.
 
 @pytest.mark.parametrize("far, expected", [(19.9, 0), (20.1, 1)])
 def test_tie_straight(tmp_path, far, expected):
@@ -60,6 +51,7 @@ def test_tie_straight(tmp_path, far, expected):
 
 @pytest.mark.parametrize("far, expected", [(19.9, 0), (20.1, 1)])
 def test_tie_diagonal(tmp_path, far, expected):
+    # a square reach would pass 20.1 um on the diagonal
     step = far / 2 ** 0.5
     path = draw(tmp_path / "tie.gds", tie() + nplus(1 + step - 1, 1 + step - 1))
     assert rules.check(str(path))["LU.b"] == expected

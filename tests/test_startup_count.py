@@ -1,8 +1,3 @@
-"""Tests of the startup deck's own measurement code (the decision count, the cycle count and the
-code read-back) on a behavioural stand-in for the analog circuit (tests/cases/startup_fake_slicer.spice).
-
-The deck under test is benches/startup.sp itself: only its .include of the analog circuit is
-swapped for the stand-in, and the parameters that signoff would supply are set here."""
 import os
 import re
 import shutil
@@ -25,6 +20,8 @@ def build_vvp(tmp):
 
 def run_deck(tmp, fake_params="", edit=None, delay=None):
     vvp = build_vvp(tmp)
+    # the deck under test is benches/startup.sp itself, with the stand-in in place of the analog
+    # circuit and the parameters that signoff would supply
     deck = (ROOT / "benches/startup.sp").read_text()
     fake = FAKE.read_text()
     if fake_params:

@@ -1,3 +1,4 @@
+// Testbench of cal_ctrl with the slicer model, one calibration or reset case a line of a file.
 `timescale 1ps/1ps
 
 module logic_tb;

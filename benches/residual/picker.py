@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""Code picker of the residual bench: runs the calibration logic (rtl/cal_ctrl.sv) in Icarus
-against a comparator built from one mismatch sample's measurements and returns the code it
-chooses.
-
-Inputs, all in mV: offset32 = Vos at code 32 with half = 0; for k < 5, w_k = change of Vos when
-bit k goes 0 -> 1 with the other bits as in code 32, Vos(32 + 2^k, 0) - Vos(32, 0); w5 = bit 5's
-weight at the carry, where the search decides it: Vos(32,0) - Vos(31,0) + w0 + w1 + w2 + w3 + w4,
-so the comparator gives Vos(31,0) exactly; wh = Vos(32,1) - Vos(32,0). The comparator in
-picker_tb.sv uses Vos(c, h) = offset32 + sum_k w_k * (b_k(c) - b_k(32)) + wh * h, exact for a
-DAC that sums linearly, so the logic picks the code the chip would pick, bit weights and all.
-
-    pick(offset32_mv, weights_mv, wh_mv, workdir) -> {"code": int, "half": int, "cycles": int}
-    python3 benches/residual/picker.py FILE [WORKDIR]
-        FILE: lines "offset32_mv = x", "w0_mv = x" ... "w5_mv = x", "wh_mv = x"
-        (blank lines and lines starting with # are ignored; anything else fails)
-        prints "code = N", "half = N", "cycles = N"
-
-Every failure (missing or garbled input, missing tool, compile error, a run that ends without
-a result, X in the result) raises PickerError; the command line exits non-zero.
-"""
 
 import math
 import os
@@ -32,6 +12,12 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[2]
 RTL = REPO / "rtl" / "cal_ctrl.sv"
 TB = Path(__file__).resolve().parent / "picker_tb.sv"
+
+# INPUTS (mV)
+# offset32 is Vos(32, 0). For k < 5, w_k is Vos(32 + 2^k, 0) - Vos(32, 0), and wh is
+# Vos(32, 1) - Vos(32, 0). Bit 5 is weighed at the carry, where the search decides it, as
+# w5 = Vos(32, 0) - Vos(31, 0) + w0 + ... + w4. The linear comparator of picker_tb.sv then
+# gives Vos(31, 0) exactly.
 KEYS = ["offset32_mv"] + [f"w{k}_mv" for k in range(6)] + ["wh_mv"]
 MAX_CLK_CYCLES = 1000   # bound of the Icarus run (clk cycles); done is due within 256
 MAX_CODE = 63
@@ -55,7 +41,11 @@ def _number(text, what):
 
 
 def read_inputs(path):
-    """Read FILE into (offset32_mv, [w0..w5], wh_mv); every key exactly once."""
+    """Read FILE of "key = value" lines into (offset32_mv, [w0..w5], wh_mv).
+
+    Every key must appear exactly once. Blank lines and # comments are skipped, and any other
+    line fails.
+    """
     try:
         text = Path(path).read_text()
     except OSError as err:

@@ -1,13 +1,5 @@
+// Code picker of the residual bench: cal_ctrl searching against one sample's measured offsets.
 `timescale 1ps/1ps
-// Code picker of the residual bench: the calibration logic (rtl/cal_ctrl.sv) searches
-// against a comparator built from one mismatch sample's measured offset and weights.
-//   Vos(c, h) = offset32 + sum_k w_k * (b_k(c) - b_k(32)) + wh * h      [mV]
-// exact for a DAC that sums linearly; dout = 1 when Vos(trim, half) > 0, updated
-// DOUT_DELAY_PS after each rising edge of the 1.25 GHz clk (the slicer's clock-to-output).
-// Plusargs (all required but the bound): +offset32_mv= +w0_mv= ... +w5_mv= +wh_mv=
-// +max_clk_cycles= (bound of the run in clk cycles). Prints "code = N", "half = N",
-// "cycles = N" (divided cycles from rst_n rising to cal_done) and "PICKER END", or
-// "ERROR ..." lines.
 
 module picker_tb;
 
@@ -24,6 +16,9 @@ module picker_tb;
 
     always #(CLK_HALF_PS) clk = ~clk;
 
+    // COMPARATOR
+    // Vos(c, h) = offset32 + sum_k w_k (b_k(c) - b_k(32)) + wh h in mV; dout = 1 when Vos > 0,
+    // DOUT_DELAY_PS after each rising clk edge. Every plusarg but +max_clk_cycles is required.
     real offset32_mv, wh_mv, vos_mv;
     real w0_mv, w1_mv, w2_mv, w3_mv, w4_mv, w5_mv;   // bit weights ($value$plusargs
                                                      // takes no array elements)

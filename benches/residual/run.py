@@ -1,28 +1,4 @@
 #!/usr/bin/env python3
-"""Residual bench: trim search and residual offset of slicer_analog, one mismatch sample.
-
-Run by signoff once per corner and sample, from the project's root, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR set. One ngspice transient (deck residual.sp.in, controller
-bisect_ctl.v in d_cosim) bisects the trip point at code 32, at 31, 33, 34, 36, 40, 48 and at 32
-with the rounding cell set; ngspice then stops, this script (--pick) turns those into the
-offset at 32, the bit weights and the rounding weight and has the calibration logic
-(picker.pick, cal_ctrl in Icarus) pick the code; the same transient resumes and bisects the
-trip point at the picked code twice, with the output latch's stored bit preset to 0 and to 1.
-
-Vos is the input-referred offset: dout = 1 when vin + Vos > 0, so the trip point is -Vos.
-Weights: w_k = Vos(32 + 2^k, 0) - Vos(32, 0) for k < 5; wh = Vos(32,1) - Vos(32,0);
-w5 = Vos(32,0) - Vos(31,0) + (w0 + w1 + w2 + w3 + w4), bit 5's weight at the major carry,
-where the search decides bit 5: the model offset32 + sum_k w_k (b_k(c) - b_k(32)) then gives
-Vos(31,0) exactly, so its step across 31 -> 32 is the circuit's. (Vos(32,0) - Vos(0,0) misses
-that step where the DAC compresses towards code 0: at tt, nominal sample, it gave 0 mV for
-the circuit's 1.10 mV.)
-step = (w0 + ... + w5) / 63, the mean step over the code range.
-
-Prints "name = number": residual_mv (the worse magnitude of the two presets), untrimmed_mv,
-code, half, cal_cycles_pick, w0_mv .. w5_mv, wh_mv, step_mv, residual_p0_mv, residual_p1_mv
-(signed), memory_mv (|residual_p1_mv - residual_p0_mv|: how far the stored bit moves the
-threshold). Exits non-zero when a simulation, the picker or a parse fails.
-"""
 
 import os
 import re
@@ -53,6 +29,10 @@ CTL = {
     "PRESET_MARGIN": 3200, "GUESS": 512, "P1_PRESET": 0, "PICK_WAIT": 2000,
 }
 
+# BISECTIONS
+# One transient runs both phases. ngspice stops after phase 1 while --pick has cal_ctrl choose
+# the code from these offsets, then phase 2 bisects at that code with the output latch's stored
+# bit preset to 0 and to 1.
 # Phase-1 bisections: name -> (code, half); phase 2: name -> preset.
 PHASE1 = {"vos32": (32, 0), "vos31": (31, 0), "vos33": (33, 0), "vos34": (34, 0),
           "vos36": (36, 0), "vos40": (40, 0), "vos48": (48, 0), "vos32h": (32, 1)}
@@ -114,7 +94,7 @@ def parse_results(text, ctl=CTL, need_phase2=True):
             raise BenchError("bisection %s at code %d half %d preset %d" % (name, code, half, preset))
         if name in PHASE2 and preset != PHASE2[name]:
             raise BenchError("bisection %s with preset %d" % (name, preset))
-        # trip point (lo + hi)/2 counts; Vos = -trip
+        # dout = 1 when vin + Vos > 0, so Vos is minus the trip point (lo + hi) / 2 counts
         out[name] = {"code": code, "half": half, "preset": preset,
                      "vos_mv": -(lo + hi) / 2.0 * LSB_V * 1e3}
     if not started:
@@ -134,7 +114,11 @@ def parse_results(text, ctl=CTL, need_phase2=True):
 
 def weights(res):
     """Offset at 32, weights w0..w5 (bit 0 first) and wh, in mV, from the phase-1 bisections.
-    w5 is the weight at the carry: Vos(32) - Vos(31) plus the weights of the bits it clears."""
+
+    w5 is the weight at the carry, Vos(32) - Vos(31) plus the weights of the bits it clears, so
+    the picker's linear model gives Vos(31) exactly. Vos(32) - Vos(0) would miss the step across
+    31 -> 32 where the DAC compresses towards code 0.
+    """
     v = {k: res[k]["vos_mv"] for k in PHASE1}
     w = [v["vos%d" % (32 + (1 << k))] - v["vos32"] for k in range(5)]
     w.append(v["vos32"] - v["vos31"] + sum(w))
@@ -159,10 +143,10 @@ def figures(res, pick):
     for k in range(6):
         fig["w%d_mv" % k] = w[k]
     fig["wh_mv"] = wh
-    fig["step_mv"] = sum(w) / 63.0
+    fig["step_mv"] = sum(w) / 63.0       # mean step over the code range
     fig["residual_p0_mv"] = p0
     fig["residual_p1_mv"] = p1
-    fig["memory_mv"] = abs(p1 - p0)      # threshold shift with the stored bit (review case S1)
+    fig["memory_mv"] = abs(p1 - p0)      # threshold shift with the stored bit
     return fig
 
 

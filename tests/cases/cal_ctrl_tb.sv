@@ -1,17 +1,10 @@
+// Self-checking testbench of cal_ctrl around a behavioural comparator with an offset.
 `timescale 1ps/1ps
-// Self-checking bench for rtl/cal_ctrl.sv around a behavioural comparator with an offset.
-// Comparator: Vos(c, h) = offset_mv + step_mv * (c - 32) + step_mv / 2 * h; dout = Vos > 0,
-// updated DOUT_DELAY_PS after each clk rising edge (the slicer's clock-to-output delay).
-// Plusargs: +offset_mv=X (first calibration), +offset2_mv=X (after the second reset),
-// +scenario=basic|second_reset|mid_reset, +mid_cycles=N (divided cycles into the search at
-// which the mid reset falls), +flip_period=N (comparator output inverted on every N-th clk
-// cycle, a stand-in for noise that the 7-vote majority must outvote; 0 = off). Prints "code = N", "half = N", "cycles = N" per calibration and
-// "ERROR ..." for every failed check; ends with "PASS" or "FAIL".
 
 module cal_ctrl_tb;
 
     localparam int  CLK_HALF_PS    = 400;    // 1.25 GHz
-    localparam int  DOUT_DELAY_PS  = 300;
+    localparam int  DOUT_DELAY_PS  = 300;    // the slicer's clock-to-output
     localparam int  MAX_DIV_CYCLES = 128;    // budget: done within 128 divided cycles
     localparam int  LIMIT_CLK      = 2000;   // bound of each wait, in clk cycles
     localparam real STEP_MV        = 1.0;
@@ -25,17 +18,19 @@ module cal_ctrl_tb;
 
     always #(CLK_HALF_PS) clk = ~clk;
 
-    real offset_mv, offset2_mv, vos_mv;
+    real offset_mv, offset2_mv, vos_mv;      // offset2_mv after the second reset
     int  errors = 0;
     int  clk_count = 0;
     bit  xcheck_on = 1'b0;
     string scenario;
-    int  mid_cycles;
-    int  flip_period;
+    int  mid_cycles;                         // divided cycles into the search at the mid reset
+    int  flip_period;                        // 0 is off
 
     always @(posedge clk) clk_count++;
 
-    // behavioural comparator
+    // BEHAVIOURAL COMPARATOR
+    // The output of every flip_period-th clk cycle is inverted, a stand-in for noise that the
+    // 7-vote majority must outvote.
     always @(posedge clk) begin
         vos_mv = offset_mv + STEP_MV * (real'(trim) - 32.0) + STEP_MV / 2.0 * real'(half);
         dout <= #(DOUT_DELAY_PS) ((vos_mv > 0.0)
