@@ -32,6 +32,9 @@ module bisect_ctl (
     parameter integer GUESS         = 512;    // counts, RES * 2^m: half-width of a guess, 3.2 mV
     parameter integer P1_PRESET     = 0;      // stored bit before every phase-1 decision
     parameter integer PICK_WAIT     = 2000;   // ps from req to reading the picked code
+    parameter integer T_LATE        = 1500;   // ps: a dout still unknown at T_SAMP is read again
+                                              // this much later (a late set pulse leaves the
+                                              // output latch metastable at ss)
 
     localparam integer MID = 32768;           // n at vin = 0
     localparam integer T_CLK = 2 * T_HIGH;
@@ -41,6 +44,7 @@ module bisect_ctl (
     integer trip32, trip31, tripk;            // trip points found, counts
     integer last;                             // last decision read, or 2 when unknown
     integer npre, ndec;                       // preset and measured edges given
+    integer nlate;                            // decisions read again T_LATE later
 
     // ---- failure: report, raise err and req, stop the sequence
     task fail(input [8*48:1] what);
@@ -60,6 +64,18 @@ module bisect_ctl (
         begin
             if (t < $time) fail("schedule runs backwards");
             #(t - $time);
+        end
+    endtask
+
+    // a dout still unknown is given T_LATE more, once
+    task read_late(input integer t_edge);
+        begin
+            if (dout !== 1'b0 && dout !== 1'b1) begin
+                nlate = nlate + 1;
+                $display("bisect_ctl: dout unknown %0d ps after the edge at %0t ps, read again %0d ps later",
+                         T_SAMP, t_edge, T_LATE);
+                #(T_LATE);
+            end
         end
     endtask
 
@@ -94,9 +110,11 @@ module bisect_ctl (
                 at(tp + T_IN);
                 set_vin(v);
                 at(tp + T_SAMP);
+                read_late(tp);
                 if (dout !== 1'b0 && dout !== 1'b1) fail("unknown dout after a preset edge");
                 if (dout !== p[0]) fail(pfail);
                 tm = tp + T_IN + T_SET;
+                if (tm < $time + T_IN) tm = $time + T_IN;   // after a late read
             end else begin
                 set_vin(v);
                 tm = $time + T_SET;
@@ -104,6 +122,7 @@ module bisect_ctl (
             edge_at(tm);
             ndec = ndec + 1;
             at(tm + T_SAMP);
+            read_late(tm);
             d = dout;
             if (d !== 1'b0 && d !== 1'b1) fail("unknown dout");
             last = d;
@@ -170,6 +189,7 @@ module bisect_ctl (
         fin  = 1'b0;
         npre = 0;
         ndec = 0;
+        nlate = 0;
         fd   = $fopen("residual_results.txt", "w");
         if (fd == 0) fail("cannot write residual_results.txt");
         $fdisplay(fd, "start T_SET %0d T_PSET %0d T_SAMP %0d BRACKET %0d HALVINGS %0d",
@@ -204,7 +224,8 @@ module bisect_ctl (
         // phase 2: residual at the picked code, stored bit preset to 0, then to 1
         bisect("res_p0", pcode, phalf, 0, 0, GUESS, tripk);
         bisect("res_p1", pcode, phalf, 1, 0, GUESS, tripk);
-        $fdisplay(fd, "done at %0t ps, %0d measured and %0d preset edges", $time, ndec, npre);
+        $fdisplay(fd, "done at %0t ps, %0d measured and %0d preset edges, %0d late reads", $time, ndec,
+                  npre, nlate);
         $fflush(fd);
         fin = 1'b1;
     end

@@ -578,6 +578,23 @@ working tree of commit 66b2c83:
   leaves it out. Offsets and weights are drawn independently at the measured sigmas; the copies
   show correlations that the draw leaves out.
 
+## 24. Late decisions in the residual bench
+- Seen: in the CI run of commit 282211f, ss_cold sample 8 stopped with "unknown dout at
+  271850 ps"; in the CI run of 6385e7d it was ss_hot sample 12. Each time one decision had left
+  the output latch metastable for more than 1.5 ns after its edge, so the bench had no bit to
+  read, and residual_offset and latch_memory lost a sample.
+- Cause: a StrongARM decision that lands as the stretched evaluation ends gives the output
+  latch only a short set pulse at 1.08 V. The latch resolves it later; which sample is hit
+  moves with the time step, as the trtol change showed.
+- Fix: the controller reads a dout that is still unknown once more, T_LATE = 1.5 ns later, and
+  then goes on from that time; a dout still unknown then fails as before. Each late read is
+  printed in the log and counted in the results file's last line. tests/test_bisect_late.py
+  runs the controller in Icarus against a comparator stub with late decisions (3 late reads,
+  every interval on the known trip point; a dout unknown past T_LATE fails). ss_cold, samples
+  1 to 8 (`signoff sim ... residual --corner ss_cold --samples 8`, working tree of e3439d2 with
+  the change): sample 8 completes with one late read (residual 1.2625 mV, memory 1.375 mV), and
+  samples 1 to 7 give the figures of the CI run exactly.
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
