@@ -14,8 +14,8 @@ TOP = os.path.join("cells", "slicer_analog.spice")   # from the project's root
 
 LSB_V = 6.25e-6          # input DAC step: 16 bits, +/-204.8 mV
 TSTEP = "100p"           # also ngspice's largest time step
-RELTOL = "1e-3"          # over the project's 1e-4: 2.2x fewer time points; every figure of tt
-                         # samples 1 and 2 within 0.1 mV of a run at 1e-4
+RELTOL = "3e-4"          # with trtol 7 (residual.sp.in): at 1e-3 the residual of a ff_hot and
+                         # of a ss_cold sample moved by 1 to 1.5 mV
 COSIM_DELAY_PS = 150     # d_cosim output delay: longer than the largest step, so no step is cut
                          # back behind the controller's time (Icarus reports time reversal)
 

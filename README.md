@@ -6,11 +6,14 @@ of a 2.5 Gb/s optical-link chip, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.
 trims its own input offset with a 6-bit current DAC, under a SystemVerilog state machine, to
 within 1.5 mV; then it slices.
 
-Status: second cut. The trim DAC sinks current below the preamp outputs, the preamp is cascoded,
-the latch has a stretched evaluation for 1.08 V, and the core (preamp and StrongARM) is drawn from
-the kit's PCells and simulated from its extraction in every bench. The model, the logic's own
-bench and flow, three planted faults and the datasheet come next. What is not met or not built
-stands in [signoff/pending](signoff/pending) with its figure and reason.
+Status: every part of the specification is built. The trim DAC sinks current below the preamp
+outputs, the preamp is cascoded, the latch has a stretched evaluation for 1.08 V, and the core
+(preamp and StrongARM) is drawn from the kit's PCells and simulated from its extraction in every
+bench. A real-number model tracks the transistors' delay, the calibration logic has its own
+self-checking bench and goes through the OpenROAD flow, and four planted faults are caught. Three
+rows stay unmet at the slow corners after three recorded cuts of the latch; they stand in
+[signoff/pending](signoff/pending) with their figures and reasons. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -41,12 +44,14 @@ stands in [signoff/pending](signoff/pending) with its figure and reason.
 | cells/srlatch.spice | low-threshold input inverters and the output latch pair |
 | cells/slicer_analog.spice | joins the six blocks |
 | rtl/cal_ctrl.sv | calibration logic (synthesisable SystemVerilog) |
+| model/slicer_model.sv | real-number model of the slicer: offset and trim weights, delay against overdrive, noise |
+| flow/ | cal_ctrl through the stock OpenROAD flow (run.py, its configuration, SDC and timing script) |
 | layout/ | one KLayout script a drawn block (preamp.py, strongarm.py, shared draw.py), the rule script rules.py (LU.b and the wide-line spacing rules) and picture.py, which generates doc/*_layout.png |
-| benches/ | one plain ngspice deck a figure (preamp_ac, delay, headroom, power, noise, trim, startup, halfrate, dac_load), the design decks latch_block and held, the block decks of the drawn core (preamp_block, strongarm_block), and the residual command bench (benches/residual/) |
+| benches/ | one plain ngspice deck a figure (preamp_ac, delay, headroom, power, noise, trim, startup, halfrate, dac_load), the design decks latch_block, held, pin_loads and pin_clk, the block decks of the drawn core (preamp_block, strongarm_block), and the command benches residual, model (block simulations, fit and the model in Icarus) and logic (cal_ctrl around the model, and the reset test) |
 | signoff/ | the sign-off configurations (scout_slicer.toml, and preamp.toml and strongarm.toml for the drawn blocks), the locked limits (copies) and the pending list |
 | crossings/ | the corners of the crossings run outside CI (make crossings) |
-| tests/ | the project's own tests; tests/cases holds their inputs, tests/faults the planted layout faults |
-| doc/ | design notes (failures met, cause and fix), the design review table, the layout pictures |
+| tests/ | the project's own tests; tests/cases holds their inputs, tests/faults the planted faults (layout, circuit, model, logic) |
+| doc/ | the datasheet, design notes (failures met, cause and fix), the design review table, the plots and the scripts that generate them from a sign-off run |
 
 ## Results
 
@@ -111,6 +116,10 @@ The crossings of the ranges, outside CI (about 10 minutes on 3 cores):
 
     make crossings JOBS=3
 
+The datasheet's plots and figure table from a sign-off run's folder (matplotlib for the plots):
+
+    make plots datasheet RUN=build/signoff/scout_slicer LABEL="the CI run of commit ..."
+
 The tests (the project's own tests, then `signoff run` on every configuration in signoff/; this
 is what CI runs):
 
@@ -126,6 +135,7 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that faile
 signoff/pending; that is where this cut stands.
 
 Needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog 13 (libvvp), Yosys with read_slang,
-KLayout with the kit's PCells, Magic and Netgen (for signoff's LVS and extraction), python3 with
-pytest and the klayout module, the IHP SG13G2 kit under $PDK_ROOT, GNU make. `.ci/run` installs
-pytest and klayout and checks the rest.
+OpenROAD and the OpenROAD flow scripts under $FLOW_HOME (ihp-sg13g2 platform), KLayout with the
+kit's PCells, Magic and Netgen (for signoff's LVS and extraction), python3 with pytest and the
+klayout module, the IHP SG13G2 kit under $PDK_ROOT, GNU make. `.ci/run` installs pytest and
+klayout and checks the rest. The plots need matplotlib, which CI does not use.

@@ -469,26 +469,32 @@ signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
   whole CI. Its log says "Reducing trtol to 1 for xspice 'A' devices": with any XSPICE device in
   the circuit, ngspice tightens the truncation-error control of the whole transient sevenfold,
   while the plain decks run at the default trtol of 7.
-- Fix: `set xtrtol=7` in the residual deck's control block keeps the default. We compared four
-  settings on tt samples 1 and 2 (`signoff sim signoff/scout_slicer.toml residual --corner tt
-  --samples 2`, working trees of commit 66b2c83):
+- First fix: `set xtrtol=7` in the residual deck's control block, at the bench's reltol of 1e-3.
+  On tt samples 1 and 2 (`signoff sim signoff/scout_slicer.toml residual --corner tt --samples
+  2`, working trees of commit 66b2c83) it halved the time and kept every figure within 0.1 mV
+  of reltol 1e-4:
 
 | reltol | trtol | CPU s a sample | untrimmed mV (1 / 2) | residual mV (1 / 2) | w5 mV (sample 2) |
 |---|---|---|---|---|---|
 | 1e-4 | 1 | 255 / 245 | 3.8125 / 9.3125 | 0.2625 / 0.3375 | 29.650 |
 | 1e-4 | 7 | 146 / 142 | 3.8125 / 9.3125 | 0.2625 / 0.3375 | 29.650 |
-| 1e-3 | 1 (CI until now) | 133 / 127 | 3.7875 / 9.3125 | 0.2625 / 0.3125 | 29.750 |
-| 1e-3 | 7 (adopted) | 66 / 67 | 3.8375 / 9.4125 | 0.3125 / 0.2625 | 29.575 |
+| 1e-3 | 1 (CI until then) | 133 / 127 | 3.7875 / 9.3125 | 0.2625 / 0.3125 | 29.750 |
+| 1e-3 | 7 | 66 / 67 | 3.8375 / 9.4125 | 0.3125 / 0.2625 | 29.575 |
 
-  At reltol 1e-4 the two trtol settings gave every figure equal. At 1e-3 both trtol settings stay
-  within 0.1 mV of the 1e-4 runs, so the adopted setting has the accuracy of the old one at half
-  its time. At ss_hot (12 samples, `--samples 12`, working tree with the change) every figure
-  is within 0.025 mV of the CI run of d00d1ec, each sample takes 59 to 66 s against 111 to 117 s,
-  and sample 12, which the CI run lost to an unknown dout, now completes (residual 0.5625 mV).
-- The startup and halfrate decks are bound by their 5 ps step, not by trtol: the same setting
-  saved 7 % (startup, 302 s against 325 s at tt) and 2 % (halfrate). A 20 ps step made startup
-  2.5 times faster but moved its tt code from 31 to 30, so both decks keep their 5 ps step and
-  their trtol.
+  At ss_hot (12 samples) every figure stayed within 0.025 mV of the CI run of d00d1ec.
+- Seen next, in the CI run of commit 282211f: ff_hot sample 1 picked code 28 (residual 1.61 mV)
+  where the earlier CI run picked 30 (0.14 mV). Its bisection at code 31 came out 236 counts
+  (1.5 mV) away from the run at reltol 1e-4, which agrees with the earlier CI run to 4 counts.
+  ss_cold sample 1 also moved, from 1.09 to 2.06 mV. trtol 7 at reltol 1e-3 lets a decision go
+  wrong now and then, so that setting was dropped.
+- Fix: trtol 7 with reltol 3e-4 and the KLU solver. ff_hot samples 1 and 2 and ss_cold samples
+  1 and 2 (`--samples 2` at each, working tree of 309e4f5 with the change) pick the codes of the
+  reltol 1e-4 runs and of the earlier CI run, with residuals within 0.025 mV of them, in 86 to
+  108 s a sample against 130 to 135 s before. KLU alone changed no figure and saved 9 %
+  (ff_hot, reltol 1e-3, trtol 1: 124 s against 135 s).
+- The startup and halfrate decks are bound by their 5 ps step, not by trtol: trtol 7 saved 7 %
+  (startup, 302 s against 325 s at tt) and 2 % (halfrate). A 20 ps step made startup 2.5 times
+  faster but moved its tt code from 31 to 30, so both decks keep their 5 ps step and trtol 1.
 
 ## 21. cal_ctrl through the OpenROAD flow
 flow/run.py runs the stock flow (ihp-sg13g2, sg13g2_stdcell, CORNERS slow fast, a 5 % derate)
