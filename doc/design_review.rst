@@ -9,7 +9,7 @@ covers it with its result.
 
 Runs named below:
 
-- *CI run*: ``bash .ci/run`` on a clean clone of commit 6385e7d with an empty HOME, which
+- *CI run*: ``bash .ci/run`` on a clean clone of commit f5a8385 with an empty HOME, which
   runs the project's tests and ``signoff run`` on every configuration in ``signoff/``. Its
   figures are in README.md, each marked schematic or extraction.
 - *crossings*: ``make crossings`` on the working tree of 16:38 UTC (commit 629a4af, StrongARM wire
@@ -31,7 +31,7 @@ Runs named below:
      - serious
      - The SAR keeps a bit while the trimmed offset has not changed sign, so it floors at a full step (1.45 mV at ss_hot) plus DAC error.
      - A rounding cell of I_u/2 in the trim DAC, steered one way during the search and the other once done.
-     - tests/test_cal_ctrl.py (half set after done, code against a model): pass. residual_offset, 16 samples at each corner (CI run): met at tt (0.44 mV worst of 16), ff_cold (0.41) and ff_hot (0.44); ss_hot 1.19 mV over 15 samples with one not measured; ss_cold 1.91 mV, 7 of 16 over 1.5 mV: open.
+     - tests/test_cal_ctrl.py and the logic bench (half set after done, code against the model): pass. residual_offset, 16 samples at each corner (CI run): met at tt (0.44 mV worst of 16), ff_cold (0.44), ff_hot (0.51) and ss_hot (1.19); ss_cold 1.79 mV, 6 of 16 over 1.5 mV: open.
    * - R2
      - serious
      - From mid code the DAC reaches 32 steps down and 31 up; a 0.76 mV step gives 23.6 mV at ff_cold.
@@ -61,17 +61,17 @@ Runs named below:
      - moderate
      - The flow would time cal_ctrl at 625 MHz on its port, leaving the divider, gate and dout crossing unconstrained.
      - Constraints as the plan gives them; the flow script fails on any unconstrained endpoint.
-     - Not built yet: the flow belongs to the next step (signoff/pending, flow).
+     - flow/run.py with flow/cal_ctrl.sdc: clk 0.8 ns on its port, the divided clock generated on the divider and timed through the gate, dout and rst_n declared asynchronous; it fails on any unconstrained endpoint or check_setup item (tests/test_flow.py, and a copy without dout's input delay exited 1). flow rows (CI run): 0 routing violations, setup slack 0.046 ns, hold slack 0.119 ns over the slow and fast corners with a 5 % derate: met (notes 21).
    * - R8
      - moderate
      - A second reset after the divided clock has stopped may never be seen.
      - rst_n clears done asynchronously, reset synchroniser on the ungated clock, a clock-gate cell.
-     - tests/test_cal_ctrl.py (second reset after done, resets during the search): pass. second_calibration (CI run): 68.1 cycles at every corner: met.
+     - tests/test_cal_ctrl.py and the logic bench (second reset after done, resets during the search; reset test): pass, logic_bench 0 failures and logic_reset 0 unknown outputs (CI run). second_calibration (CI run): 68.1 cycles at every corner: met.
    * - R9
      - moderate
      - A bisection could settle on its bracket edge; a failed measure keeps its old value; the model's delay is infinite at zero overdrive.
      - Bracket ends checked first; decisions read with find ... at into cleared values; the model's cap belongs to the model.
-     - tests/test_residual.py (both bracket ends fail), tests/test_startup_count.py (too few decisions: no figure): pass. The halfrate deck reads its decisions the same way. Model part not built.
+     - tests/test_residual.py (both bracket ends fail), tests/test_startup_count.py (too few decisions: no figure), tests/test_bisect_late.py (a dout still unknown after its late read fails): pass. The halfrate deck reads its decisions the same way. model/slicer_model.sv caps its delay at the end of evaluation and holds dout beyond it (tests/test_model.py: pass); model_delay 2.50 % at worst (CI run): met.
    * - R10
      - moderate
      - A picker using offset(32) + (c - 32) step picks a code the chip would not.
@@ -81,12 +81,12 @@ Runs named below:
      - moderate
      - The CI tally left out most benches and rested on untimed guesses.
      - Time each bench and the whole CI.
-     - doc/design-notes.md, Timing: 34 min 36 s wall and 259.7 CPU-minutes on 8 cores, the residual bench 72 % of it (doc/design-notes.md, Timing); over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
+     - doc/design-notes.md, Timing of the whole specification: 32 min 53 s wall and 227.2 CPU-minutes on 8 cores (CI run), the residual bench 63 % of it; over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
    * - R12
      - moderate
      - The beta term of the offset budget was 8 times too small and the latch term used the tt gain.
      - Beta and latch terms at the corner gain: about 5 mV sigma.
-     - untrimmed_offset sigma, 16 samples a corner (CI run): not printed, since one ss_hot sample gave no value; from the samples' own logs 4.62 to 5.05 mV over the corners, against the plan's 5 mV.
+     - untrimmed_offset sigma, 16 samples a corner (CI run): 4.62 to 5.04 mV over the corners, against the plan's 5 mV.
    * - R13
      - moderate
      - Series switches of 200 ohm and 10 fF can't both hold at 1.08 V.
@@ -96,7 +96,7 @@ Runs named below:
      - moderate
      - The output latch's stored bit loads lp and ln unequally and shifts the StrongARM's threshold.
      - lp and ln each see one matched input inverter; a gate dummy on q twins the output inverter on qb.
-     - latch_memory, 16 samples a corner: the shift of the residual threshold between the two stored bits (CI run): 0.025 mV at tt, ff_cold and ff_hot; 0.90 mV at ss_hot and 1.70 mV at ss_cold: open.
+     - latch_memory, 16 samples a corner: the shift of the residual threshold between the two stored bits (CI run): 0.025 to 0.075 mV at tt, ff_cold and ff_hot; 0.875 mV at ss_hot and 1.70 mV at ss_cold: open.
    * - S2
      - moderate
      - The trim DAC loads each preamp output with about 50 fF.
@@ -116,12 +116,12 @@ Runs named below:
      - serious
      - clk to dout 449 and 477 ps at ss_cold and ss_hot; small inputs not resolved in the 400 ps clock-high phase.
      - Clock stage of one gate, a stretch gate holding the evaluation about 140 ps longer at ss with at least 250 ps of precharge, a lighter output-latch input.
-     - clk_to_q on the extracted core (CI run): 431.7 ps at ss_hot and 410.6 ps at ss_cold, 276.0 ps at tt: open. latch_memory: 0.025 mV at tt, ff_cold and ff_hot; 0.90 mV at ss_hot and 1.70 mV at ss_cold: open. Three recorded cuts (notes 8, 12, 18): open.
+     - clk_to_q on the extracted core (CI run): 431.7 ps at ss_hot and 410.6 ps at ss_cold, 276.0 ps at tt: open. latch_memory: 0.025 to 0.075 mV at tt, ff_cold and ff_hot; 0.875 mV at ss_hot and 1.70 mV at ss_cold: open. Three recorded cuts (notes 8, 12, 18): open.
    * - L4
      - serious
      - An undecided StrongARM left dout at a mid level, and the residual bench stopped in 30 of its 80 runs.
      - Output-latch inputs that switch only on a real decision; dout is the inverter of the latch pair; a holding pair strong enough to resolve a late set pulse.
-     - residual measured in all 80 runs (CI run): 79 of 80 runs measured; one ss_hot sample left dout undecided 1.5 ns after an edge: open. latch_block's zero-input pulses give a valid, held dout at every corner and crossing.
+     - residual measured in all 80 runs (CI run): 80 of 80; three ss_cold samples had a decision still unknown 1.5 ns after its edge and resolved by the late read 1.5 ns later (notes 24, tests/test_bisect_late.py): met. latch_block's zero-input pulses give a valid, held dout at every corner and crossing.
    * - L5
      - moderate
      - The injection dummies switched one inverter after the series switches: 28.9 mV at ff_hot.
@@ -136,7 +136,7 @@ Runs named below:
      - moderate
      - Cell files opened with paragraphs and quoted measured figures; a configuration comment sat above the wrong bench; .ci/run named the shared folder.
      - Cells without headers, labels in capitals, short reasons at line ends, no figures; bench decks without header paragraphs; documents in doc/.
-     - Read at the next review. The cells, the benches touched in this cut, signoff/scout_slicer.toml and .ci/run were rewritten; benches/residual and tests keep their docstrings.
+     - Read at the next review. The cells, the benches, signoff/scout_slicer.toml and .ci/run were rewritten; the RTL and every testbench open with one sentence, and the Python files carry no header docstring.
    * - L8
      - serious
      - The revised pair gave about 2.97 at ff_hot; raising Id R_L put the outputs at 0.68 to 0.71 V at 1.08 V.
@@ -151,7 +151,7 @@ Runs named below:
      - serious
      - The residual sum left out the dead band and booked the carry's DNL too low: 2.0 to 2.2 mV.
      - Units at sigma(I)/I under 1.2 %, step at most 1.3 mV at ss_hot, dead band in the sum.
-     - Unit Monte Carlo 0.73 to 1.16 % (notes 15); step (CI run): 0.85 to 1.11 mV; residual_offset met at tt (0.44 mV worst of 16), ff_cold (0.41) and ff_hot (0.44); ss_hot 1.19 mV over 15 samples with one not measured; ss_cold 1.91 mV, 7 of 16 over 1.5 mV: open; latch_memory 0.025 mV at tt, ff_cold and ff_hot; 0.90 mV at ss_hot and 1.70 mV at ss_cold: open; model_yield not built.
+     - Unit Monte Carlo 0.73 to 1.16 % (notes 15); trim_step on the model's LSB weight (CI run): 0.843 to 1.094 mV: met; residual_offset met at tt (0.44 mV worst of 16), ff_cold (0.44), ff_hot (0.51) and ss_hot (1.19); ss_cold 1.79 mV, 6 of 16 over 1.5 mV: open; latch_memory 0.875 mV at ss_hot and 1.70 mV at ss_cold: open; model_yield 99.4 to 99.8 % (stretch, printed; it leaves out the dead band, notes 23).
    * - L11
      - moderate
      - The delay chain was budgeted 60 + 200 + 100 ps against a measured 240 ps split, before the lower common mode.
@@ -161,4 +161,4 @@ Runs named below:
      - moderate
      - The CI tally began from 124 CPU-minutes while its own parts added to 148; the half-rate job was undercounted.
      - Time each bench alone, book the half-rate bench, count every configuration; cap 200 CPU-minutes.
-     - CI run's wall and CPU time with each bench's share (notes, Timing): 34 min 36 s wall and 259.7 CPU-minutes on 8 cores, the residual bench 72 % of it (doc/design-notes.md, Timing); over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
+     - CI run's wall and CPU time with each bench's share (doc/design-notes.md, Timing of the whole specification): 32 min 53 s wall and 227.2 CPU-minutes on 8 cores, the residual bench 63 % of it, after trtol 7, reltol 3e-4 and KLU in the residual bench (notes 20); over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).

@@ -205,6 +205,8 @@ def row_status(report, row):
                     return "not yet run"
                 if "not measured" in note.split(":")[0]:
                     return "not measured (stretch)"
+                if "(no limit)" in note:
+                    return "reported (stretch)"
                 if " met " in note.split(":")[0] + " ":
                     return "met (stretch)"
                 return "missed (stretch)"

@@ -239,3 +239,12 @@ def test_plots_exit_nonzero_when_a_plot_fails(tmp_path):
     shutil.rmtree(run / "spec" / "preamp_ac")
     shutil.rmtree(run / "spec" / "residual")
     assert plots.main([str(run), "--out", str(tmp_path / "png")]) == 1
+
+
+def test_stretch_row_without_limit_is_reported():
+    report = {"notes": ["stretch row untrimmed_offset, measured on the schematic: 4.78 mV (no limit) "
+                        "at tt, sigma of 16 samples"], "items": {}}
+    row = {"name": "untrimmed_offset", "stretch": True}
+    assert rf.row_status(report, row) == "reported (stretch)"
+    report["notes"] = ["stretch row input_noise, met on the schematic: 0.44 mV rms (at most 0.8) at ss_hot"]
+    assert rf.row_status(report, dict(row, name="input_noise")) == "met (stretch)"

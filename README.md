@@ -10,7 +10,7 @@ Status: every part of the specification is built. The trim DAC sinks current bel
 outputs, the preamp is cascoded, the latch has a stretched evaluation for 1.08 V, and the core
 (preamp and StrongARM) is drawn from the kit's PCells and simulated from its extraction in every
 bench. A real-number model tracks the transistors' delay, the calibration logic has its own
-self-checking bench and goes through the OpenROAD flow, and four planted faults are caught. Three
+self-checking bench and goes through the OpenROAD flow, and every planted fault is caught. Three
 rows stay unmet at the slow corners after three recorded cuts of the latch; they stand in
 [signoff/pending](signoff/pending) with their figures and reasons. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
@@ -55,17 +55,18 @@ rows stay unmet at the slow corners after three recorded cuts of the latch; they
 
 ## Results
 
-Figures from the CI run (`bash .ci/run` on a clean clone of commit 6385e7d with an empty HOME,
-2026-12-25, 17:40 to 18:14 UTC, 34 min 36 s wall and 259.7 CPU-minutes on 8 cores, 120 tests
-passed), which gave the same figures, run for run, as the sign-off run of commit 01f8235 (the
-same circuit). Later commits changed comments and documents only. The preamp and the StrongARM are simulated from their extraction in every bench
-(marked extraction); the other blocks are schematic. Worst corner first, tt beside it. Status:
-met, or open (on signoff/pending, with its reason).
+Figures from the CI run (`bash .ci/run` on a clean clone of commit f5a8385 with an empty HOME,
+2026-12-25, 21:36 to 22:09 UTC, 32 min 53 s wall and 227.2 CPU-minutes on 8 cores, 255 tests
+passed). The preamp and the StrongARM are simulated from their extraction in every transistor
+bench (marked extraction); the other blocks are schematic. Model rows come from the model bench,
+whose parameters are fitted from block simulations of the extracted core at the same corner.
+Worst corner first, tt beside it. Status: met, or open (on signoff/pending, with its reason).
+The datasheet has every corner.
 
 | Row | Limit | Worst (corner) | tt | Source | Status |
 |---|---|---|---|---|---|
-| residual_offset (16 samples a corner) | <= 1.5 mV | 1.91 mV (ss_cold, 7 of 16 samples over); 1.19 mV (ss_hot, 15 measured, 1 not) | 0.44 mV | extraction | open |
-| untrimmed_offset, sigma (stretch) | reported | not printed by signoff (1 of 80 runs gave no value); 5.05 mV (ff_hot) over the samples' logs | 4.78 mV | extraction | printed |
+| residual_offset (16 samples a corner) | <= 1.5 mV | 1.79 mV (ss_cold, 6 of 16 samples over); 1.19 mV (ss_hot) | 0.44 mV | extraction | open |
+| untrimmed_offset, sigma (stretch) | reported | 5.04 mV (ff_hot) | 4.78 mV | extraction | printed |
 | trim_range | >= 24 mV | 26.37 mV (ff_cold) | 29.83 mV | extraction | met |
 | function_tt (errors, 80 decisions of 10 mV PRBS) | 0 | - | 0 | extraction | met |
 | function | 0 | 0 (all corners) | 0 | extraction | met |
@@ -76,30 +77,36 @@ met, or open (on signoff/pending, with its reason).
 | preamp_bw | >= 2.0 GHz | 2.102 GHz (ss_hot), 2.103 (ss_cold) | 2.385 GHz | extraction | met |
 | tail_saturation | >= 0 mV | 33.7 mV (ss_hot) | 82.3 mV | extraction | met |
 | slicing_power (tt) | <= 2.4 mW | - | 1.301 mW | extraction | met |
+| model_delay | <= 10 % | 2.50 % (ff_hot) | 1.29 % | model against extraction | met |
+| model_yield (stretch, 500 model samples) | >= 99 % | 99.4 % (ss_cold) | 99.8 % | model | printed |
+| logic_bench, logic_reset | 0, 0 | - | 0, 0 | model (cal_ctrl in Icarus) | met |
+| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 ns | - | 0, 0.046 ns, 0.119 ns | OpenROAD, routed and extracted | met |
 | input_noise (stretch, .noise estimate) | <= 0.8 mV rms | 0.440 (ss_hot) | 0.379 | extraction | printed |
-| model_delay, model_yield | <= 10 %, >= 99 % | not built | - | model | open |
-| logic_bench, logic_reset | 0, 0 | not built | - | - | open |
-| flow_routed, flow_setup, flow_hold | 0, >= 0, >= 0 | not built | - | - | open |
 | startup_code (project, R6) | 31 or 32 | - | 31 | extraction | met |
 | function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | extraction | met |
 | held_cm_start / held_cm_end (project, R4) | <= 20 mV | 7.7 mV (ss_hot) / 6.2 mV (ss_cold) | 6.7 / 6.1 mV | extraction | met |
 | second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | extraction | met |
-| latch_memory (project, S1, 16 samples a corner) | <= 0.2 mV | 1.70 mV (ss_cold), 0.90 mV (ss_hot) | 0.025 mV | extraction | open |
+| latch_memory (project, S1, 16 samples a corner) | <= 0.2 mV | 1.70 mV (ss_cold), 0.875 mV (ss_hot) | 0.025 mV | extraction | open |
 | dac_load_cap (project, S2) | <= 5 fF | 3.82 fF (ff_cold) | 3.20 fF | extraction | met |
 | dac_load_shunt (project, S2) | >= 18 kohm | 21.9 kohm (ff_hot) | 25.5 kohm | extraction | met |
 | halfrate (project, L6, 120 bits a slicer) | 0 | 0 (all corners) | 0 | extraction | met |
+| trim_step (project, R2, the model's LSB weight) | 0.8 to 1.3 mV | 0.843 mV (ff_cold), 1.094 mV (ss_hot) | 0.953 mV | model (block simulations) | met |
 
-The drawn blocks' own configurations give SIGNOFF PASS: DRC 0, LVS matched, the planted layout
-fault caught by LVS, and their block rows met (preamp gain 3.31 to 3.93 and bandwidth 2.41 to
-2.66 GHz with its loads as capacitors; StrongARM clk to a 300 mV split at 40 mV, 184 ps at
-worst, ss_hot). The rule script finds no LU.b or wide-line spacing fault on either GDS. Note that
-signoff's lines say "met on the schematic" for every row, also where the preamp and StrongARM
-were simulated from their extraction (its run notes name the blocks taken from the SPICE
-netlist: bias, inshort, trimdac, srlatch). The crossings of the ranges, run once outside CI, met
-every row (doc/design-notes.md, note 19).
+The drawn blocks' own configurations give SIGNOFF PASS: DRC 0, LVS matched and their block rows
+met. Every planted fault was caught in the run: in circuits, the trim DAC's bits counted 2 k in
+place of 2^k (trim_range) and the DAC's unit at half its length (trim_step, a figure of the
+model); in the logic, cal_ctrl's polarity inverted (logic_bench); in each drawn block's layout, a
+slip that LVS refuses. The rule
+script finds no LU.b or wide-line spacing fault on either GDS. Note that signoff's lines say "met
+on the schematic" for every row, also where the preamp and StrongARM were simulated from their
+extraction (its run notes name the blocks taken from the SPICE netlist: bias, inshort, trimdac,
+srlatch). The crossings of the ranges, run once outside CI, met every row (doc/design-notes.md,
+note 19).
 
 The CI run ended with `SIGNOFF OPEN`: every failing item stands in signoff/pending. Not signed
-off.
+off. The three open rows rest on the latch at 1.08 V and stay open after three recorded cuts of
+it (doc/design-notes.md, notes 8, 12 and 18). The whole CI costs 227 CPU-minutes, over the
+project's own cap of 200 (signoff/pending, ci_cpu_minutes).
 
 ## Commands
 

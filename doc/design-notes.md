@@ -170,6 +170,32 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   resolve) ran the controller's schedule backwards ("schedule runs backwards at 8750 ps" in
   tests/test_residual.py), so the bench reads at 1.5 ns.
 
+## Timing of the whole specification
+- The CI run of commit f5a8385 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, GNU time
+  around it): exit 0, 255 tests, SIGNOFF PASS for the two drawn blocks, last line SIGNOFF OPEN;
+  32 min 53 s wall, 227.2 CPU-minutes (user 13541 s, system 89 s). Every one of the 80 residual
+  runs gave its figures (three ss_cold samples needed late reads, note 24).
+- Each bench's share, from the start and end times of its run folders (one run a core):
+
+| Bench | Runs | CPU-minutes | Share |
+|---|---|---|---|
+| residual | 80 | 142.9 | 62.9 % |
+| startup | 8 | 42.1 | 18.5 % |
+| halfrate | 5 | 20.0 | 8.8 % |
+| model | 5 | 6.8 | 3.0 % |
+| delay | 5 | 2.7 | 1.2 % |
+| power | 1 | 1.3 | 0.6 % |
+| flow | 1 | 1.2 | 0.5 % |
+| trim, dac_load, headroom, preamp_ac, noise, logic | 26 | 1.4 | 0.6 % |
+| faults (five model and five trim runs, one logic run), tests, GDS, the drawn blocks | | about 9 | 3.9 % |
+
+- Over the 200 CPU-minute cap by 14 %; a 2-core machine would need about 115 minutes (an
+  estimate, not run), just inside CI's 120. The residual bench's options (note 20) took it from
+  260 to 227. Open: signoff/pending, ci_cpu_minutes.
+- The CI run of commit 282211f (the same benches with trtol 7 at reltol 1e-3 in the residual
+  bench) took 27 min 27 s and 183.4 CPU-minutes, but two of its residual samples picked wrong
+  codes (note 20); it is not the record.
+
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
   the preset margin and vanished with 1350 ps of settling: a slow tail in the preamp output's step
