@@ -2,6 +2,8 @@ halfrate: two slicers clocked 180 degrees apart on one 2.5 Gb/s PRBS7 stream of 
 .include cells/slicer_analog.spice
 * reltol 1e-3 over the project's 1e-4: 1.3 times faster, the same decisions
 .option reltol=1e-3
+* KLU: 9 % faster than the default solver on the residual bench, with its figures unchanged
+.options klu
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -55,7 +57,8 @@ Cdout2 dout2 0 10f
 
 .control
 save v(clk) v(clkb) v(data) v(dout1) v(dout2) v(vdd)
-tran 5p 107.5n
+* largest step 10 ps: at tt and ss_cold the decisions of a 5 ps step
+tran 10p 107.5n
 meas tran vddv find v(vdd) at=1n
 * the bit on the pins at each rising edge (edge k of clk at 0.4 + 0.8 k ns, of clkb 0.4 ns later)
 * against that slicer's dout 780 ps later, just before its next edge; edges from 10 ns on

@@ -2,6 +2,8 @@ startup: whole slicer on transistors with cal_ctrl in d_cosim; calibrate, slice 
 .include cells/slicer_analog.spice
 * reltol 1e-3 over the project's 1e-4: 1.7 times faster, the same decisions and codes
 .option reltol=1e-3
+* KLU: 9 % faster than the default solver on the residual bench, with its figures unchanged
+.options klu
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -51,7 +53,9 @@ shell ln -sf $ROOT/build/sim/startup_top.vvp startup_top.vvp
 
 * RUN
 save v(clk) v(dout) v(done_a) v(rst_a) v(iso) v(short) v(code) v(data_a) v(x1.gp) v(x1.gn) v(cmref) v(vdd)
-tran 5p 330n
+* largest step 10 ps: at tt and ss_cold the codes and decisions of a 5 ps step, held levels
+* within 0.2 mV
+tran 10p 330n
 meas tran trst1 when v(rst_a)=0.5 rise=1
 meas tran tdone1 when v(done_a)=0.5 rise=1
 meas tran tiso1 when v(iso)=0.5 rise=1
