@@ -9,7 +9,7 @@ covers it with its result.
 
 Runs named below:
 
-- *CI run*: ``bash .ci/run`` on a clean clone of commit f5a8385 with an empty HOME, which
+- *CI run*: ``bash .ci/run`` on a clean clone of commit 6c66196 with an empty HOME, which
   runs the project's tests and ``signoff run`` on every configuration in ``signoff/``. Its
   figures are in README.md, each marked schematic or extraction.
 - *crossings*: ``make crossings`` on the working tree of 16:38 UTC (commit 629a4af, StrongARM wire
@@ -81,7 +81,7 @@ Runs named below:
      - moderate
      - The CI tally left out most benches and rested on untimed guesses.
      - Time each bench and the whole CI.
-     - doc/design-notes.md, Timing of the whole specification: 32 min 53 s wall and 227.2 CPU-minutes on 8 cores (CI run), the residual bench 63 % of it; over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
+     - doc/design-notes.md, Timing of the whole specification: 30 min 14 s wall and 206.9 CPU-minutes on 8 cores (CI run), the residual bench 67 % of it; over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
    * - R12
      - moderate
      - The beta term of the offset budget was 8 times too small and the latch term used the tt gain.
@@ -161,4 +161,4 @@ Runs named below:
      - moderate
      - The CI tally began from 124 CPU-minutes while its own parts added to 148; the half-rate job was undercounted.
      - Time each bench alone, book the half-rate bench, count every configuration; cap 200 CPU-minutes.
-     - CI run's wall and CPU time with each bench's share (doc/design-notes.md, Timing of the whole specification): 32 min 53 s wall and 227.2 CPU-minutes on 8 cores, the residual bench 63 % of it, after trtol 7, reltol 3e-4 and KLU in the residual bench (notes 20); over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).
+     - CI run's wall and CPU time with each bench's share (doc/design-notes.md, Timing of the whole specification): 30 min 14 s wall and 206.9 CPU-minutes on 8 cores, the residual bench 67 % of it, after trtol 7, reltol 3e-4 and KLU in the residual bench and a 10 ps step with KLU in startup and halfrate (notes 20); over the 200 CPU-minute cap: open (signoff/pending, ci_cpu_minutes).

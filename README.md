@@ -55,8 +55,8 @@ rows stay unmet at the slow corners after three recorded cuts of the latch; they
 
 ## Results
 
-Figures from the CI run (`bash .ci/run` on a clean clone of commit f5a8385 with an empty HOME,
-2026-12-25, 21:36 to 22:09 UTC, 32 min 53 s wall and 227.2 CPU-minutes on 8 cores, 255 tests
+Figures from the CI run (`bash .ci/run` on a clean clone of commit 6c66196 with an empty HOME,
+2026-12-25, 22:36 to 23:07 UTC, 30 min 14 s wall and 206.9 CPU-minutes on 8 cores, 256 tests
 passed). The preamp and the StrongARM are simulated from their extraction in every transistor
 bench (marked extraction); the other blocks are schematic. Model rows come from the model bench,
 whose parameters are fitted from block simulations of the extracted core at the same corner.
@@ -84,7 +84,7 @@ The datasheet has every corner.
 | input_noise (stretch, .noise estimate) | <= 0.8 mV rms | 0.440 (ss_hot) | 0.379 | extraction | printed |
 | startup_code (project, R6) | 31 or 32 | - | 31 | extraction | met |
 | function_mismatch (project, R6, 3 samples) | 0 | - | 0, 0, 0 | extraction | met |
-| held_cm_start / held_cm_end (project, R4) | <= 20 mV | 7.7 mV (ss_hot) / 6.2 mV (ss_cold) | 6.7 / 6.1 mV | extraction | met |
+| held_cm_start / held_cm_end (project, R4) | <= 20 mV | 7.7 mV (ss_hot) / 6.2 mV (ss_cold) | 6.5 / 5.9 mV | extraction | met |
 | second_calibration (project, R8) | <= 128 cycles | 68.1 (all corners) | 68.1 | extraction | met |
 | latch_memory (project, S1, 16 samples a corner) | <= 0.2 mV | 1.70 mV (ss_cold), 0.875 mV (ss_hot) | 0.025 mV | extraction | open |
 | dac_load_cap (project, S2) | <= 5 fF | 3.82 fF (ff_cold) | 3.20 fF | extraction | met |
@@ -105,7 +105,7 @@ note 19).
 
 The CI run ended with `SIGNOFF OPEN`: every failing item stands in signoff/pending. Not signed
 off. The three open rows rest on the latch at 1.08 V and stay open after three recorded cuts of
-it (doc/design-notes.md, notes 8, 12 and 18). The whole CI costs 227 CPU-minutes, over the
+it (doc/design-notes.md, notes 8, 12 and 18). The whole CI costs 207 CPU-minutes, over the
 project's own cap of 200 (signoff/pending, ci_cpu_minutes).
 
 ## Commands

@@ -171,30 +171,35 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   tests/test_residual.py), so the bench reads at 1.5 ns.
 
 ## Timing of the whole specification
-- The CI run of commit f5a8385 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, GNU time
-  around it): exit 0, 255 tests, SIGNOFF PASS for the two drawn blocks, last line SIGNOFF OPEN;
-  32 min 53 s wall, 227.2 CPU-minutes (user 13541 s, system 89 s). Every one of the 80 residual
+- The CI run of commit 6c66196 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, GNU time
+  around it): exit 0, 256 tests, SIGNOFF PASS for the two drawn blocks, last line SIGNOFF OPEN;
+  30 min 14 s wall, 206.9 CPU-minutes (user 12332 s, system 81 s). Every one of the 80 residual
   runs gave its figures (three ss_cold samples needed late reads, note 24).
 - Each bench's share, from the start and end times of its run folders (one run a core):
 
 | Bench | Runs | CPU-minutes | Share |
 |---|---|---|---|
-| residual | 80 | 142.9 | 62.9 % |
-| startup | 8 | 42.1 | 18.5 % |
-| halfrate | 5 | 20.0 | 8.8 % |
-| model | 5 | 6.8 | 3.0 % |
-| delay | 5 | 2.7 | 1.2 % |
+| residual | 80 | 137.9 | 66.6 % |
+| startup | 8 | 30.4 | 14.7 % |
+| halfrate | 5 | 16.4 | 7.9 % |
+| model | 5 | 7.0 | 3.4 % |
+| delay | 5 | 2.8 | 1.4 % |
 | power | 1 | 1.3 | 0.6 % |
-| flow | 1 | 1.2 | 0.5 % |
-| trim, dac_load, headroom, preamp_ac, noise, logic | 26 | 1.4 | 0.6 % |
-| faults (five model and five trim runs, one logic run), tests, GDS, the drawn blocks | | about 9 | 3.9 % |
+| flow | 1 | 1.2 | 0.6 % |
+| trim, dac_load, headroom, preamp_ac, noise, logic | 26 | 1.4 | 0.7 % |
+| faults (five model and five trim runs, one logic run), tests, GDS, the drawn blocks | | about 8.5 | 4.1 % |
 
-- Over the 200 CPU-minute cap by 14 %; a 2-core machine would need about 115 minutes (an
-  estimate, not run), just inside CI's 120. The residual bench's options (note 20) took it from
-  260 to 227. Open: signoff/pending, ci_cpu_minutes.
-- The CI run of commit 282211f (the same benches with trtol 7 at reltol 1e-3 in the residual
-  bench) took 27 min 27 s and 183.4 CPU-minutes, but two of its residual samples picked wrong
-  codes (note 20); it is not the record.
+- Over the 200 CPU-minute cap by 3.5 %; a 2-core machine would need about 105 minutes (an
+  estimate, not run), inside CI's 120. The residual bench's options (note 20) took the whole CI
+  from 260 to 227 CPU-minutes, and the 10 ps step with KLU in startup and halfrate from 227 to
+  207. The same work took 142.9 CPU-minutes of residual runs in the CI run of f5a8385 against
+  137.9 here, so the tally moves by a few percent with the machine's load. Open:
+  signoff/pending, ci_cpu_minutes.
+- The CI run of commit f5a8385 (startup and halfrate at 5 ps): 32 min 53 s and 227.2
+  CPU-minutes, every figure equal to this run's but held_cm_start and held_cm_end (within
+  0.23 mV) and second_calibration (68.12 against 68.13 cycles). The CI run of commit 282211f
+  (trtol 7 at reltol 1e-3 in the residual bench) took 183.4 CPU-minutes, but two of its residual
+  samples picked wrong codes (note 20); it is not the record.
 
 ## 11. The residual bench: settling, clock and the carry
 - A continuous 1.25 GHz clock showed an apparent stored-bit effect of 0.6-2.4 mV that grew with
@@ -518,9 +523,13 @@ signoff/. Schematic, with the preamp and StrongARM wire estimates removed.
   reltol 1e-4 runs and of the earlier CI run, with residuals within 0.025 mV of them, in 86 to
   108 s a sample against 130 to 135 s before. KLU alone changed no figure and saved 9 %
   (ff_hot, reltol 1e-3, trtol 1: 124 s against 135 s).
-- The startup and halfrate decks are bound by their 5 ps step, not by trtol: trtol 7 saved 7 %
+- The startup and halfrate decks are bound by their largest step, not by trtol: trtol 7 saved 7 %
   (startup, 302 s against 325 s at tt) and 2 % (halfrate). A 20 ps step made startup 2.5 times
-  faster but moved its tt code from 31 to 30, so both decks keep their 5 ps step and trtol 1.
+  faster but moved its tt code from 31 to 30. A 10 ps step with KLU (`signoff sim ... startup
+  halfrate --corner tt,ss_cold`, working tree of c54d805) kept the codes, the errors and the
+  decisions of the 5 ps step at both corners, with held levels within 0.2 mV, so both decks now
+  run at 10 ps with trtol 1; in CI startup fell from 42.1 to 30.4 CPU-minutes and halfrate from
+  20.0 to 16.4.
 
 ## 21. cal_ctrl through the OpenROAD flow
 flow/run.py runs the stock flow (ihp-sg13g2, sg13g2_stdcell, CORNERS slow fast, a 5 % derate)
