@@ -96,11 +96,10 @@ The drawn blocks' own configurations give SIGNOFF PASS: DRC 0, LVS matched and t
 met. Every planted fault was caught in the run: in circuits, the trim DAC's bits counted 2 k in
 place of 2^k (trim_range) and the DAC's unit at half its length (trim_step, a figure of the
 model); in the logic, cal_ctrl's polarity inverted (logic_bench); in each drawn block's layout, a
-slip that LVS refuses. The rule
-script finds no LU.b or wide-line spacing fault on either GDS. Note that signoff's lines say "met
-on the schematic" for every row, also where the preamp and StrongARM were simulated from their
-extraction (its run notes name the blocks taken from the SPICE netlist: bias, inshort, trimdac,
-srlatch). The crossings of the ranges, run once outside CI, met every row (doc/design-notes.md,
+slip that LVS refuses. The rule script finds no LU.b or wide-line spacing fault on either GDS.
+Note that signoff's lines say "met on the schematic" for every row, also where the preamp and
+StrongARM were simulated from their extraction (its run notes name the blocks taken from the
+SPICE netlist: bias, inshort, trimdac, srlatch). The crossings of the ranges, run once outside CI, met every row (doc/design-notes.md,
 note 19).
 
 The CI run ended with `SIGNOFF OPEN`: every failing item stands in signoff/pending. Not signed
@@ -110,7 +109,7 @@ project's own cap of 200 (signoff/pending, ci_cpu_minutes).
 
 ## Commands
 
-The typical whole-circuit calibration and slicing (about 5 minutes; prints cal_cycles, code,
+The typical whole-circuit calibration and slicing (about 4 minutes; prints cal_cycles, code,
 errors and the held common mode):
 
     make startup-tt
