@@ -68,8 +68,8 @@ undivided clock, then the sequence is:
    preamplifier to settle and for the two-flop synchroniser on dout to fill. It then takes 7
    decisions. When 4 or more of them say that the trimmed offset is above zero, the bit is
    cleared, otherwise kept. This is 11 cycles a bit and 66 for the six bits.
-3. In the next cycle half flips to its final position, which adds half a step, the shunt switch
-   opens, the series switches close, cal_done rises and the clock gate closes.
+3. On the edge that decides bit 0, half flips to its final position, which adds half a step, the
+   shunt switch opens, the series switches close and cal_done rises; the clock gate then closes.
 
 The search ends at the largest code whose trimmed offset is at most zero, and the rounding cell
 then centres the residual within a step. cal_done rises 68 divided cycles (108.8 ns) after rst_n
