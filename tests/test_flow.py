@@ -29,13 +29,13 @@ def tool(name):
 # DRC AND ANTENNA COUNTS
 
 def test_drc_count_known_answer():
-    report = (CASES / "flow_drc.rpt").read_text()
-    assert flow.count_drc(report, (CASES / "flow_route.log").read_text()) == 3
+    report = (CASES / "flow_drc.txt").read_text()
+    assert flow.count_drc(report, (CASES / "flow_route.txt").read_text()) == 3
 
 
 def test_drc_count_must_agree_with_the_router():
-    report = (CASES / "flow_drc.rpt").read_text()
-    log = (CASES / "flow_route.log").read_text().replace("= 3.", "= 2.")
+    report = (CASES / "flow_drc.txt").read_text()
+    log = (CASES / "flow_route.txt").read_text().replace("= 3.", "= 2.")
     with pytest.raises(flow.FlowError):
         flow.count_drc(report, log)
 
@@ -50,7 +50,7 @@ def test_clean_route_counts_zero():
 
 
 def test_antenna_takes_the_last_check():
-    assert flow.count_antenna((CASES / "flow_route.log").read_text()) == 2
+    assert flow.count_antenna((CASES / "flow_route.txt").read_text()) == 2
     with pytest.raises(flow.FlowError):
         flow.count_antenna("[INFO DRT-0199]   Number of violations = 0.\n")
 
@@ -58,7 +58,7 @@ def test_antenna_takes_the_last_check():
 # TIMING FIGURES
 
 def test_timing_known_answer():
-    figures = flow.parse_timing((CASES / "flow_timing_slow.log").read_text())
+    figures = flow.parse_timing((CASES / "flow_timing_slow.txt").read_text())
     assert figures == {"unconstrained_endpoints": 0, "check_setup_items": 0,
                        "electrical_violations": 0, "setup_slack_ns": 0.0463,
                        "hold_slack_ns": 0.2903}
@@ -73,7 +73,7 @@ def test_timing_known_answer():
     ("unconstrained_endpoints = 0", "unconstrained_endpoints = 1.5"),     # not a count
 ])
 def test_timing_garbled_fails(old, new):
-    text = (CASES / "flow_timing_slow.log").read_text()
+    text = (CASES / "flow_timing_slow.txt").read_text()
     assert old in text
     with pytest.raises(flow.FlowError):
         flow.parse_timing(text.replace(old, new))

@@ -4,13 +4,30 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-RUN = CASES / "plots_run"
+
+
+def write_run(target):
+    """Write the stand-in run folder of tests/cases/plots_run.txt below target."""
+    path, lines = None, []
+    for line in (CASES / "plots_run.txt").read_text().splitlines() + ["=== "]:
+        if line.startswith("=== "):
+            if path:
+                (target / path).parent.mkdir(parents=True, exist_ok=True)
+                (target / path).write_text("\n".join(lines) + "\n")
+            path, lines = line[4:], []
+        elif path:
+            lines.append(line)
+    return target
+
+
+RUN = write_run(Path(tempfile.mkdtemp(prefix="plots_run_")))
 CONFIG = CASES / "plots_config.toml"
 sys.path.insert(0, str(ROOT / "doc"))
 

@@ -1,3 +1,0 @@
-* The cells of bench X
-* bias
-* trimdac
