@@ -79,14 +79,22 @@ def parse_figures(text):
     return out
 
 
-def run_log(run_dir):
-    """The figures a run printed: run.log of a deck, command.log of a command bench."""
+def log_path(run_dir):
+    """run.log of a deck, command.log of a command bench, or None."""
     for name in ("run.log", "command.log"):
         path = os.path.join(run_dir, name)
         if os.path.exists(path):
-            with open(path, errors="replace") as f:
-                return parse_figures(f.read())
-    raise RunError("%s: no run.log or command.log" % run_dir)
+            return path
+    return None
+
+
+def run_log(run_dir):
+    """The figures a run printed."""
+    path = log_path(run_dir)
+    if path is None:
+        raise RunError("%s: no run.log or command.log" % run_dir)
+    with open(path, errors="replace") as f:
+        return parse_figures(f.read())
 
 
 def figure(figures, name, where):
@@ -149,13 +157,12 @@ def sample_values(run_root, bench, name, corner, samples):
 
 def failure_line(run_dir):
     """The last line of a run's log that reports a failure, to say why a figure is missing."""
-    for name in ("run.log", "command.log"):
-        path = os.path.join(run_dir, name)
-        if os.path.exists(path):
-            with open(path, errors="replace") as f:
-                lines = [l.strip() for l in f if "FAILED" in l or "rror" in l]
-            return lines[-1] if lines else "no failure reported in %s" % name
-    return "no log"
+    path = log_path(run_dir)
+    if path is None:
+        return "no log"
+    with open(path, errors="replace") as f:
+        lines = [l.strip() for l in f if "FAILED" in l or "rror" in l]
+    return lines[-1] if lines else "no failure reported in %s" % os.path.basename(path)
 
 
 def worst(values, low=None, high=None):
