@@ -5,6 +5,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 20u ac {acb}
 
 * INPUTS DRIVEN STRAIGHT AT THE PINS (inp carries the ac volt)
+* No source resistance here: the current into the pin is the admittance being read.
 .param acp = 1 acb = 0 clkhi = 0 isov = 0 shortv = 0
 Vinp inp 0 dc {vcm} ac {acp}
 Vinn inn 0 dc {vcm}
