@@ -104,8 +104,10 @@ note 19).
 
 The CI run ended with `SIGNOFF OPEN`: every failing item stands in signoff/pending. Not signed
 off. The three open rows rest on the latch at 1.08 V and stay open after three recorded cuts of
-it (doc/design-notes.md, notes 8, 12 and 18). The whole CI costs 207 CPU-minutes, over the
-project's own cap of 200 (signoff/pending, ci_cpu_minutes).
+it (doc/design-notes.md, notes 8, 12 and 18). The whole CI costs 207 to 218 CPU-minutes (two
+runs of the same simulations), over the project's own cap of 200 (signoff/pending,
+ci_cpu_minutes). The CI run of commit dd31663 (test inputs and documents changed since) gave
+every figure of this table again.
 
 ## Commands
 

@@ -195,6 +195,10 @@ Timed before the rest, on this 8-core machine, one ngspice thread a run:
   207. The same work took 142.9 CPU-minutes of residual runs in the CI run of f5a8385 against
   137.9 here, so the tally moves by a few percent with the machine's load. Open:
   signoff/pending, ci_cpu_minutes.
+- The CI run of commit dd31663 (test inputs, run_folder.py and documents changed since 6c66196):
+  exit 0, 256 tests, every figure of the datasheet's table equal to that of 6c66196; 31 min 24 s
+  wall and 217.6 CPU-minutes (residual 146.7, startup 31.6, halfrate 16.9, model 7.1) for the
+  same simulations, so the tally moves by about 5 % from run to run on this machine.
 - The CI run of commit f5a8385 (startup and halfrate at 5 ps): 32 min 53 s and 227.2
   CPU-minutes, every figure equal to this run's but held_cm_start and held_cm_end (within
   0.23 mV) and second_calibration (68.12 against 68.13 cycles). The CI run of commit 282211f
