@@ -15,8 +15,8 @@ _spec.loader.exec_module(bench)
 
 # STAND-IN (mV)
 # The end-to-end runs use tests/cases/residual_standin.spice in place of slicer_analog and the
-# real picker. Phase 1 presets the stored bit to 0, so its offsets carry m0, which cancels in
-# the weights.
+# real picker. Phase 1 runs without presets, so its offsets carry whichever memory term the last
+# decision left; phase 2 presets the stored bit to 0 and to 1.
 W = [1.02, 2.11, 4.05, 8.3, 16.4, 32.9]
 WH = 0.55
 
@@ -108,52 +108,86 @@ def test_negative_offset(tmp_path):
     assert figs["residual_mv"] == pytest.approx(0.21, abs=TOL)
 
 
+def standin_vos(vos32, code, half, a45=0.6, w=W):
+    """The stand-in's offset at a code without its memory term, mV."""
+    b = [(code >> k) & 1 for k in range(6)]
+    return (vos32 - w[5] + sum(wk * bk for wk, bk in zip(w, b)) + a45 * b[4] * b[5]
+            + WH * half)
+
+
+def check_memory(figs, vos32, a45, m1, m0, codes):
+    """Phase 1 runs without presets, so each of its offsets lies between Vos + m0 and Vos + m1
+    (the stored bit is whatever the last decision left); phase 2's presets give Vos + m0 and
+    Vos + m1 exactly at the picked code."""
+    low, high = min(m0, m1), max(m0, m1)
+    assert vos32 + low - TOL <= figs["untrimmed_mv"] <= vos32 + high + TOL
+    assert figs["code"] in codes
+    at_code = standin_vos(vos32, int(figs["code"]), 1, a45)
+    assert figs["residual_p0_mv"] == pytest.approx(at_code + m0, abs=TOL)
+    assert figs["residual_p1_mv"] == pytest.approx(at_code + m1, abs=TOL)
+    assert figs["memory_mv"] == pytest.approx(abs(m1 - m0), abs=2 * TOL)
+    worse = max(abs(at_code + m0), abs(at_code + m1))
+    assert figs["residual_mv"] == pytest.approx(worse, abs=TOL)
+
+
+def test_standin_vos_known_answers():
+    # the hand sums of the memoryless cases: Vos(27, 1) = -0.22, Vos(38, 1) at -6.5 = +0.21
+    assert standin_vos(4.30, 27, 1) == pytest.approx(-0.22, abs=1e-9)
+    assert standin_vos(-6.5, 38, 1) == pytest.approx(0.21, abs=1e-9)
+    assert standin_vos(4.30, 28, 1) == pytest.approx(0.70, abs=1e-9)
+
+
 def test_memory_preset1_worse(tmp_path):
-    # Vos(32, 0) = +4.30, a45 = 0.6, m1 = +1.3 and m0 = -0.2, so offset32 reads 4.10 and
-    # Vos(31, 0) 3.08.
-    # Codes tried: 32 +4.10, 16 -12.4, 24 -4.1, 28 -0.05, 30 +2.06, 29 +0.97 -> 28.
-    # The m0 in every phase-1 offset puts the pick one above the memoryless search's 27. At 28
-    # the bisections' 25 uV grid reads -0.0125, the same on every run of the stand-in.
-    # Vos(28, 1) = -28.6 + 4.05 + 8.3 + 16.4 + 0.55 = +0.70, so the presets give
-    # 0.70 - 0.2 = +0.50 and 0.70 + 1.3 = +2.00.
+    # Vos(32, 0) = +4.30, a45 = 0.6, m1 = +1.3 and m0 = -0.2. Phase 1 reads every offset
+    # somewhere between Vos - 0.2 and Vos + 1.3, so the pick lies within a code or so of the
+    # memoryless search's 27; at the picked code the presets give Vos + m0 and Vos + m1, and
+    # the stored bit moves the threshold by m1 - m0 = 1.5 mV.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, m1=1.3, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.10, 0.6)
-    assert figs["code"] == 28
-    assert figs["residual_p0_mv"] == pytest.approx(0.50, abs=TOL)
-    assert figs["residual_p1_mv"] == pytest.approx(2.00, abs=TOL)
-    # the stored bit moves the threshold by m1 - m0 = 1.5 mV
-    assert figs["memory_mv"] == pytest.approx(1.50, abs=2 * TOL)
-    assert figs["residual_mv"] == pytest.approx(2.00, abs=TOL)
+    check_memory(figs, 4.30, 0.6, 1.3, -0.2, {26, 27, 28})
 
 
 def test_memory_bit4_interaction(tmp_path):
-    # Vos(32, 0) = +4.30, a45 = 1.5 (w4 reads 17.9, w5 34.4), m1 = +0.3 and m0 = -0.2.
-    # a45 cancels below 32 (16: 4.10 - 34.4 + 17.9 = -12.4), and the search runs on as in the
-    # preset-1 case to 28. A w5 taken as Vos(32, 0) - Vos(0, 0) would put codes 16 to 31
-    # 1.5 mV high and pick 26. The presets give +0.50 and 0.70 + 0.3 = +1.00.
+    # Vos(32, 0) = +4.30, a45 = 1.5, m1 = +0.3 and m0 = -0.2: a45 cancels below 32, so the
+    # search runs on as in the preset-1 case; w4 reads a45 above the stand-in's 16.4 to within
+    # the memory.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=1.5, m1=0.3, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, 4.10, 1.5)
-    assert figs["code"] == 28
-    assert figs["residual_p0_mv"] == pytest.approx(0.50, abs=TOL)
-    assert figs["residual_p1_mv"] == pytest.approx(1.00, abs=TOL)
-    assert figs["residual_mv"] == pytest.approx(1.00, abs=TOL)
+    check_memory(figs, 4.30, 1.5, 0.3, -0.2, {26, 27, 28})
+    assert figs["w4_mv"] == pytest.approx(W[4] + 1.5, abs=0.5 + TOL_DIFF)
 
 
 def test_memory_preset0_worse(tmp_path):
-    # Vos(32, 0) = -6.8, a45 = 0.6, m1 = 0 and m0 = -0.2, so offset32 reads -7.0.
-    # Codes tried: 32 -7.0, 48 +10.0, 40 +1.3, 36 -2.95, 38 -0.84, 39 +0.18 -> 38.
-    # Vos(38, 1) = -6.8 + 4.05 + 2.11 + 0.55 = -0.09, so the presets give -0.29 and -0.09.
+    # Vos(32, 0) = -6.8, a45 = 0.6, m1 = 0 and m0 = -0.2: the search ends near 38, where
+    # Vos(38, 1) = -0.09, so preset 0 gives the worse -0.29.
     proc, figs = run_bench(tmp_path, standin(tmp_path, -6.8, m1=0.0, m0=-0.2))
     assert proc.returncode == 0, proc.stderr
-    check_common(figs, -7.0, 0.6)
-    assert figs["code"] == 38
-    assert figs["residual_p0_mv"] == pytest.approx(-0.29, abs=TOL)
-    assert figs["residual_p1_mv"] == pytest.approx(-0.09, abs=TOL)
-    # preset 0 worse: the shift is still the magnitude m1 - m0 = 0.2 mV
-    assert figs["memory_mv"] == pytest.approx(0.20, abs=2 * TOL)
-    assert figs["residual_mv"] == pytest.approx(0.29, abs=TOL)
+    check_memory(figs, -6.8, 0.6, 0.0, -0.2, {37, 38, 39})
+    if figs["code"] == 38:
+        assert figs["residual_mv"] == pytest.approx(0.29, abs=TOL)
+
+
+def test_phase1_has_no_preset_edges(tmp_path):
+    # with a memoryless stand-in every preset edge belongs to phase 2, which presets each of
+    # its two bisections at least once
+    proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30))
+    assert proc.returncode == 0, proc.stderr
+    text = (tmp_path / "run" / bench.RESULTS).read_text()
+    for line in text.splitlines():
+        if line.startswith("bisect vos"):
+            assert " preset -1 " in line, line
+    done = [l for l in text.splitlines() if l.startswith("done at")]
+    assert len(done) == 1
+    presets = int(done[0].split(" measured and ")[1].split()[0])
+    assert 2 <= presets <= 2 * 17
+
+
+def test_phase1_preset_line_refused():
+    # a results file whose phase 1 was preset (the controller before P1_PRESET = -1) is not read
+    text = (CASES / "residual_results_ok.txt").read_text()
+    text = text.replace("bisect vos32 code 32 half 0 preset -1 ", "bisect vos32 code 32 half 0 preset 0 ")
+    with pytest.raises(bench.BenchError):
+        bench.parse_results(text)
 
 
 def test_compressed_msb_carry(tmp_path):
@@ -176,8 +210,8 @@ def test_compressed_msb_carry(tmp_path):
 
 
 def test_guess_missed(tmp_path):
-    # a45 = 6 mV: bit 4 reads 22.4 mV, 6.1 mV off its guess of 16 steps of Vos(32) - Vos(31)
-    # (16 * 1.02), beyond the guess's 3.2 mV half-width; the bisection must fall back and
+    # a45 = 6 mV: bit 4 reads 22.4 mV, 5.8 mV off its guess of twice bit 3's weight
+    # (2 * 8.3), beyond the fine guess's 0.8 mV half-width; the bisection must fall back and
     # still close. Below 32 a45 cancels, so the pick is the pos case's.
     proc, figs = run_bench(tmp_path, standin(tmp_path, 4.30, a45=6.0))
     assert proc.returncode == 0, proc.stderr

@@ -22,7 +22,7 @@ module bisect_ctl (
     parameter integer T_IN          = 250;    // ps after a preset edge: measured input applied
     parameter integer T_SET         = 1750;   // ps from an input change to the edge deciding it
     parameter integer T_PSET        = 800;    // ps from the preset input to the preset edge
-    parameter integer T_CODE        = 3000;   // ps from a code change to the first preset edge
+    parameter integer T_CODE        = 3000;   // ps from a code change to the first edge at it
     parameter integer T_SAMP        = 1150;   // ps after an edge: its decision read
     parameter integer WARMUP        = 4;      // clock pulses at 1.25 GHz before the first code
     parameter integer BRACKET       = 16384;  // DAC counts a side: +/-102.4 mV at 6.25 uV
@@ -30,7 +30,12 @@ module bisect_ctl (
     parameter integer PRESET_MARGIN = 3200;   // counts past the bracket end: 20 mV, beyond the
                                               // band where a slow latch keeps its bit
     parameter integer GUESS         = 512;    // counts, RES * 2^m: half-width of a guess, 3.2 mV
-    parameter integer P1_PRESET     = 0;      // stored bit before every phase-1 decision
+    parameter integer GUESS_FINE    = 128;    // counts, RES * 2^m: half-width of a guess from a
+                                              // measured weight, 0.8 mV
+    parameter integer STEP_GUESS    = 160;    // counts: a trim step guessed before any is
+                                              // measured, 1.0 mV
+    parameter integer P1_PRESET     = -1;     // stored bit before every phase-1 decision, or
+                                              // -1: none, the output latch keeps the last bit
     parameter integer PICK_WAIT     = 2000;   // ps from req to reading the picked code
     parameter integer T_LATE        = 1500;   // ps: a dout still unknown at T_SAMP is read again
                                               // this much later (a late set pulse leaves the
@@ -42,6 +47,7 @@ module bisect_ctl (
 
     integer fd, fdc, nread, pcode, phalf, k;
     integer trip32, trip31, tripk;            // trip points found, counts
+    integer wk, w0;                           // weights found, counts
     integer last;                             // last decision read, or 2 when unknown
     integer npre, ndec;                       // preset and measured edges given
     integer nlate;                            // decisions read again T_LATE later
@@ -95,14 +101,14 @@ module bisect_ctl (
         end
     endtask
 
-    // ---- one decision at input v with the stored bit preset to p; [lo, hi] is the bracket;
-    // tpset is the settling time of the preset input; pfail says what a failed preset means.
-    // Entry: nothing pending.
+    // ---- one decision at input v with the stored bit preset to p (none when p < 0); [lo, hi]
+    // is the bracket; tpset is the settling time of the preset input, or of a new code when
+    // there is no preset; pfail says what a failed preset means. Entry: nothing pending.
     task decide(input integer v, input integer p, input integer lo, input integer hi,
                 input integer tpset, input [8*48:1] pfail, output reg d);
         integer tp, tm;
         begin
-            if (last != p) begin
+            if (p >= 0 && last != p) begin
                 set_vin(p ? hi + PRESET_MARGIN : lo - PRESET_MARGIN);
                 tp = $time + tpset;
                 edge_at(tp);
@@ -117,7 +123,7 @@ module bisect_ctl (
                 if (tm < $time + T_IN) tm = $time + T_IN;   // after a late read
             end else begin
                 set_vin(v);
-                tm = $time + T_SET;
+                tm = $time + (last == 2 ? T_CODE : T_SET);
             end
             edge_at(tm);
             ndec = ndec + 1;
@@ -141,7 +147,7 @@ module bisect_ctl (
         begin
             trim = c[5:0];
             half = h[0];
-            last = 2;                     // the code moved: preset before the first decision
+            last = 2;                     // the code moved: the first decision waits T_CODE
             lo = -BRACKET;
             hi = BRACKET;
             // a preset input lies beyond a bracket end: if it fails, so does that end
@@ -198,15 +204,19 @@ module bisect_ctl (
         at(T_CLK / 2 + WARMUP * T_CLK);
 
         // phase 1: offset at 32 and at 31 (bit 5's weight at the carry), bit weights, rounding
-        // cell; the weights' guesses take 2^k steps of trip31 - trip32 and the rounding cell's
-        // half a step
+        // cell. Bit 0 is guessed from the step across the carry and each higher bit as twice
+        // the one below; the rounding cell as half of bit 0.
         bisect("vos32",  32, 0, P1_PRESET, 0, 0, trip32);
-        bisect("vos31",  31, 0, P1_PRESET, 0, 0, trip31);
-        for (k = 0; k < 5; k = k + 1)
+        bisect("vos31",  31, 0, P1_PRESET, trip32 + STEP_GUESS, GUESS, trip31);
+        wk = trip31 - trip32;
+        for (k = 0; k < 5; k = k + 1) begin
             bisect(k == 0 ? "vos33" : k == 1 ? "vos34" : k == 2 ? "vos36" : k == 3 ? "vos40"
-                   : "vos48", 32 + (1 << k), 0, P1_PRESET,
-                   trip32 - ((trip31 - trip32) <<< k), GUESS, tripk);
-        bisect("vos32h", 32, 1, P1_PRESET, trip32 - (trip31 - trip32) / 2, GUESS, tripk);
+                   : "vos48", 32 + (1 << k), 0, P1_PRESET, trip32 - (k == 0 ? wk : 2 * wk),
+                   GUESS_FINE, tripk);
+            wk = trip32 - tripk;
+            if (k == 0) w0 = wk;
+        end
+        bisect("vos32h", 32, 1, P1_PRESET, trip32 - w0 / 2, GUESS_FINE, tripk);
         $fdisplay(fd, "phase1 done at %0t ps", $time);
         $fflush(fd);
 

@@ -26,7 +26,8 @@ COSIM_DELAY_PS = 150     # d_cosim output delay: longer than the largest step, s
 CTL = {
     "T_HIGH": 400, "T_IN": 250, "T_SET": 1750, "T_PSET": 800, "T_CODE": 3000,
     "T_SAMP": COSIM_DELAY_PS + 1500, "WARMUP": 4, "BRACKET": 16384, "HALVINGS": 13,
-    "PRESET_MARGIN": 3200, "GUESS": 512, "P1_PRESET": 0, "PICK_WAIT": 2000,
+    "PRESET_MARGIN": 3200, "GUESS": 512, "GUESS_FINE": 128, "STEP_GUESS": 160,
+    "P1_PRESET": -1, "PICK_WAIT": 2000,
 }
 
 # BISECTIONS
