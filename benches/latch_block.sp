@@ -57,6 +57,13 @@ Cload dout 0 10f
 .meas tran split_ps param='max(s_rise, s_fall)*1e12'
 .meas tran sr_ps param='max(d_rise - s_rise, d_fall - s_fall)*1e12'
 
+* FALLING OUTPUT AT THE OUTPUT LATCH'S THRESHOLD
+* From the 300 mV split to the falling StrongARM output at 0.25 V, below which the output latch's
+* input inverters switch at ss. This part of sr_ps is set by the StrongARM, not by the output latch.
+.meas tran t_rise trig par('v(lp)-v(ln)') val=0.3 rise=1 td=3.2n targ v(ln) val=0.25 fall=1 td=3.2n
+.meas tran t_fall trig par('v(ln)-v(lp)') val=0.3 rise=1 td=4.0n targ v(lp) val=0.25 fall=1 td=4.0n
+.meas tran trip_ps param='max(t_rise, t_fall)*1e12'
+
 * STRETCH AND PRECHARGE
 * Internal clock high past the pin's 400 ps, and the low phase left for the precharge (cycle 4 to 5).
 .meas tran ck_high trig v(xsa.ck) val={vdd/2} rise=1 td=3.2n targ v(xsa.ck) val={vdd/2} fall=1 td=3.2n
