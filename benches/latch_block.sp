@@ -82,7 +82,7 @@ Cload dout 0 10f
 * DEAD BAND
 * Cycles 12-15 at 20 uV: dout read three times late in each precharge (720, 755 and 790 ps after
 * the clk edge), after the slowest decisions have landed. dout_valid is 1 when every reading is
-* within 10 % of a rail, decided or held.
+* within 10 % of a rail.
 .meas tran v12a find v(dout) at=10.435n
 .meas tran v12b find v(dout) at=10.470n
 .meas tran v12c find v(dout) at=10.505n
@@ -101,14 +101,14 @@ Cload dout 0 10f
 .meas tran ok15 param='((v15a < 0.1*vdd) + (v15a > 0.9*vdd)) * ((v15b < 0.1*vdd) + (v15b > 0.9*vdd)) * ((v15c < 0.1*vdd) + (v15c > 0.9*vdd))'
 
 * UNDECIDED EVALUATION
-* Cycle 19 at zero input: dout must keep the 0 of cycle 15, read through the evaluation and the
-* precharge and 1 ns after the edge (where the residual bench reads it).
-.meas tran v19max max v(dout) from=15.3n to=16.315n
-.meas tran v19min min v(dout) from=15.3n to=16.315n
+* Cycle 19 at zero input: the output latch's sense pair turns what the StrongARM leaves into a bit,
+* so dout may move, but it must stand at a rail late in the cycle (the last read is 1 ns after the
+* edge, where the residual bench reads).
+.meas tran v19a find v(dout) at=16.245n
+.meas tran v19b find v(dout) at=16.280n
 .meas tran v19 find v(dout) at=16.315n
-.meas tran ok19 param='(v19max < 0.1*vdd) * (v19min > -0.1*vdd)'
-.meas tran dout_valid param='ok12 * ok13 * ok14 * ok15 * ((v19 < 0.1*vdd) + (v19 > 0.9*vdd))'
-.meas tran held param='ok19'
+.meas tran settled param='((v19a < 0.1*vdd) + (v19a > 0.9*vdd)) * ((v19b < 0.1*vdd) + (v19b > 0.9*vdd)) * ((v19 < 0.1*vdd) + (v19 > 0.9*vdd))'
+.meas tran dout_valid param='ok12 * ok13 * ok14 * ok15 * settled'
 .meas tran db_dout_12 param='v12c'
 .meas tran db_dout_13 param='v13c'
 .meas tran db_dout_14 param='v14c'

@@ -9,6 +9,23 @@ XMi1p lpb lp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1        ; 1.6 um let an und
 XMi2n lnb ln vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMi2p lnb ln vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 
+* SENSE PAIR
+* Cross-coupled inverters on lpb and lnb turn the small split that an undecided StrongARM leaves
+* at the end of its evaluation into a set or a reset, so the stored bit is not kept inside a dead
+* band. Their PMOS draw current through the input NMOS during the precharge.
+XMbn1 lpb lnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMbp1 lpb lnb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       ; 2.4u flipped the stored bit on an undecided cycle at ff_hot
+XMbn2 lnb lpb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMbp2 lnb lpb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* MILLER NEUTRALIZATION
+* PMOS twins of the input inverters' drain overlap, from each of lpb and lnb to the other side's
+* input, so the sense pair's swing reaches lp and ln as common mode. Without them that kickback
+* pushed the StrongARM against the sense pair's choice and left both at a balanced level. NMOS
+* twins conduct in the precharge and carried the last bit into the next evaluation.
+XMpa lpb ln lpb vdd sg13_lv_pmos w=2.9u l=0.13u ng=1        ; S and D tied: twice the input inverter's drain overlap (1.5u + 1.4u)
+XMpb lnb lp lnb vdd sg13_lv_pmos w=2.9u l=0.13u ng=1
+
 * ACTIVE-LOW COPIES
 XMi3n rb lpb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMi3p rb lpb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak: it only restores rb in the precharge

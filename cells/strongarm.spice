@@ -32,6 +32,8 @@ XM6 lp ln vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=2
 * PRECHARGE
 XM7 ln ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1            ; restores lp and ln in the shortened low phase
 XM8 lp ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM9 dn ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; partial reset of dn and dp: less to discharge before the cross pair starts
-XM10 dp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* A weaker reset of dn and dp (0.3 um) was faster, but on a 1.25 GHz clock it left the side
+* that had fallen low at the next edge, so each decision ran against the last one.
+XM9 dn ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM10 dp ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends strongarm

@@ -25,8 +25,8 @@ SIZES = {
     "XM6": ("0.8u", "0.13u", 2),
     "XM7": ("2u", "0.13u", 1),
     "XM8": ("2u", "0.13u", 1),
-    "XM9": ("0.3u", "0.13u", 1),
-    "XM10": ("0.3u", "0.13u", 1),
+    "XM9": ("1u", "0.13u", 1),
+    "XM10": ("1u", "0.13u", 1),
 }
 
 # PLACEMENT: the clock stage in two rows under the tail, a column for each gate in the order first
