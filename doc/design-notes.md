@@ -2,8 +2,9 @@
 
 Each design failure met while building scout-slicer, with its cause and its fix. Notes 1 to 13
 belong to the first whole circuit (a PMOS trim DAC above the outputs, an uncascoded preamp); notes
-14 on belong to the second cut, which moved the DAC below the outputs, sized the latch at 1.08 V
-and drew the core. Figures name the run that made them; "block run" means a short ngspice deck on one or two blocks outside the
+14 to 24 belong to the second cut, which moved the DAC below the outputs, sized the latch at
+1.08 V and drew the core; notes 25 on belong to the fourth cut of the latch (its output latch,
+the stored bit's memory, the redrawn StrongARM and the residual bench's edges). Figures name the run that made them; "block run" means a short ngspice deck on one or two blocks outside the
 sign-off tool, at the corner given, schematic (pre-layout, estimated wire loads). Those decks
 were scratch decks and are not committed, so their figures can't be rerun from this repository;
 benches/latch_block.sp is the one committed block deck. Figures that a committed bench makes
@@ -639,6 +640,208 @@ working tree of commit 66b2c83:
   1 to 8 (`signoff sim ... residual --corner ss_cold --samples 8`, working tree of e3439d2 with
   the change): sample 8 completes with one late read (residual 1.2625 mV, memory 1.375 mV), and
   samples 1 to 7 give the figures of the CI run exactly.
+
+## 25. The stored bit's memory (T2, T9)
+Notes 25 to 30 belong to the fourth cut of the latch. Their scratch decks are copies of the
+residual bench's controller with other parameters: threshold bisections from each stored bit,
+either with the clock pulses of the residual bench (a preset edge, the measured input 250 ps
+later, the measured edge 1750 ps after that, the clock low between) or on a continuous 1.25 GHz
+clock (the preset decision one cycle before the measured one). They are not committed. A count is
+6.25 uV at the slicer input.
+- Seen: latch_memory 1.70 mV at ss_cold and 0.875 mV at ss_hot in the CI run of 6c66196, and
+  residual_offset 1.79 mV at ss_cold.
+- Located (ss_cold, sample 1 of the sign-off draw, the third cut's StrongARM extracted and its
+  output latch, commit ba169a9): the shift between the two stored bits was 248 counts for the
+  whole slicer (1.55 mV), 244 counts for the latch pair driven from an ideal source (6.2 mV at
+  the latch) and 248 counts behind 1.9 kohm and 20 fF. It did not move with 5.25 or 8 ns of
+  settling, with a preset margin of 5 or 80 mV, or with a 20 mV input excursion without a clock
+  edge. So the preamp's settling tail and the kickback into op/on are not the cause. The memory
+  is state held in the latch pair.
+- Cause: after 2 ns of precharge the StrongARM ends its stretched evaluation with both outputs
+  near 0.42 V and a split of about 110 mV per mV at its input (nominal ss_cold: -52 mV at 0,
+  +57 mV at +1 mV, +169 at +2, +293 at +3), the same from either stored bit. The third cut's
+  output latch set only once one output was near ground, which needs 3 to 5 mV at the latch.
+  Below that the precharge erased the split and the latch kept its bit: a dead band of 1.40 mV
+  at the slicer input at ss_cold and 0.60 mV at ss_hot. Load-equalising twins on lpb and lnb
+  changed nothing (248 counts).
+- Fix: a sense pair (cross-coupled inverters, NMOS 0.3u, PMOS 1.2u) on lpb and lnb turns the
+  split that an undecided evaluation leaves into a set or a reset, and PMOS twins of the input
+  inverters' drain overlap (source and drain on lpb, gate on ln, and mirrored) cancel the pair's
+  kickback through that overlap. Candidates, nominal ss_cold latch pair, shift in counts:
+
+| Variant | Shift | Kept or dropped |
+|---|---|---|
+| third cut | 224 | |
+| sense pair, PMOS 0.6u / 0.8u | 72 / 56 | 0.8u left 0.10 to 0.35 mV on the residual bench (5 of 6 ss_cold samples over 0.2): its kickback pushed the StrongARM against its choice |
+| sense pair, PMOS 1.2u / 2.4u | 40 / 24 | 1.2u alone lost +/-1 mV at ff_cold; 2.4u flipped the stored bit at ff_hot and was slow (499 ps) |
+| stacked sense PMOS (no precharge current) | 1 mV held | no regeneration at the undecided level |
+| sense pair at L = 0.3 um | 64 to 88 | no gain |
+| NMOS and PMOS twins, PMOS 1.2u | 4 to 8 | the NMOS twins conduct in the precharge and carried the last bit into the next evaluation: halfrate 10 errors at ss_hot |
+| PMOS twins only, 2.7u, PMOS 1.2u | 12 | adopted |
+
+- Result on ba169a9 with the fix (`signoff sim ... residual --samples 16`): memory_mv 0.05 to
+  0.10 mV and residual_mv 0.06 to 0.51 mV at ss_cold, 0 to 0.05 and 0.11 to 0.54 mV at ss_hot;
+  three samples each at tt, ff_cold and ff_hot gave 0 to 0.05 and at most 0.44 mV. On commit
+  daa302c (the whole fourth cut): 0.025 to 0.15 and 0.06 to 0.46 mV at ss_cold (6 samples), 0 to
+  0.05 and 0.06 to 0.46 mV at ss_hot (4 samples). A second mismatch draw that no design run
+  used (`signoff sim ... residual --corner ss_cold --seed 2 --samples 8` on 5673abf): memory_mv
+  0.025 to 0.125 mV and residual_mv 0.11 to 0.54 mV.
+- Cost: the sense pair's PMOS draw current through the input NMOS in every precharge. The
+  output latch takes 249 uW at tt and 418 uW at ff_hot (latch_block on daa302c), against 63 and
+  85 uW without the sense pair.
+- An undecided evaluation now ends in a decision, not in the stored bit, so latch_block's former
+  held case became settled: dout must stand at a rail late in the cycle.
+
+## 26. A carried offset on a continuous clock
+- Seen (scratch decks, ss_cold, ba169a9 with note 25's fix): on a continuous clock the latch
+  pair from an ideal source needed 952 counts (24 mV at the latch) against its last decision,
+  and the whole slicer, sample 1, 1080 counts (6.75 mV). The schematic StrongARM showed 12
+  counts. latch_block's alternating +/-20 uV case had passed because of it. The chip's own
+  calibration (startup bench on mismatch samples) ended at codes 30, 24 and 31 on ss_cold
+  samples 1 to 3 and 30 on ss_hot sample 1, against the residual bench's 27, 23, 33 and 28, with
+  a static residual of +3.34, -2.11 and +2.71 mV at the chip's code where it was bisected. The
+  earlier output latch gave the same codes. On the redrawn StrongARM with the fourth cut's
+  output latch (commit 4f7993a with the sense pair) the latch pair needed 1608 counts at ss_cold
+  (10.05 mV at the slicer input) and 1636 counts at ss_hot.
+- Cause: the 0.3 um reset of dn and dp, with the drawn wiring on those nodes, left the side
+  that had fallen below the other at the next edge (0.72 against 0.77 V after a 1), so each
+  decision started against the last one. The residual bench cannot see it, because its pulses
+  leave 2 ns of precharge.
+- Tried (scratch decks, the extraction with the devices edited, ss_cold, continuous clock):
+  a PMOS between dn and dp on ck, 0.5, 1 and 2 um: 1444, 1344 and 1364 counts. A reset of
+  0.6 um: 320 counts (2.0 mV). A reset of 1 um: -16 counts (-0.10 mV), and -24 counts with
+  pulses.
+- Fix: dn and dp reset by 1 um devices (XM9, XM10). On daa302c's extraction, continuous clock:
+  -0.10 mV at ss_cold, -0.375 mV at ss_hot, -0.075 mV at tt, -0.025 mV at ff_hot and 0 at
+  ff_cold, at the slicer input. The chip's own calibration at ss_cold (`signoff sim
+  signoff/scout_slicer.toml startup --corner ss_cold --samples 3` on daa302c) ends at codes 27,
+  27 and 32 with 0 errors, against the residual bench's 27, 27 and 33 on the same samples
+  (`residual --corner ss_cold --samples 6`).
+- Cost: the split at 40 mV grew by about 55 ps at ss (latch_block 162 to 224 ps at ss_cold and
+  163 to 214 ps at ss_hot; strongarm_block 215 and 204 ps against its 170 ps row, on
+  signoff/pending), and clk_to_q by about 33 ps (delay bench: 278 to 312 ps at ss_cold, 290 to
+  323 ps at ss_hot, limit 400). At ss_cold a +/-1 mV input at the latch now resolves about
+  0.9 ns after its edge (dout 0.39 V just before the next edge), and the +/-20 uV cycles leave
+  dout at 0.11 to 0.18 V 790 ps after the edge, so latch_block's dout_valid reads 0 there. Both
+  had passed on the earlier cuts through the carried offset. A +/-20 uV input at the latch needs
+  about ten time constants of regeneration at ss_cold, more than the cycle holds.
+- Open: no committed bench measures the carried offset on a continuous clock (signoff/pending).
+
+## 27. The output latch, fourth cut (T1, T7, T8)
+Figures from latch_block and the delay bench (`signoff sim`), with the third cut's StrongARM
+extracted (commit ba169a9) unless said.
+- Seen: the worse dout edge took 264 ps after the 300 mV split at ss_cold (sr_ps). Of it, 78 ps
+  is the falling StrongARM output reaching 0.25 V (the new trip_ps measure), which the output
+  latch cannot shorten: at 1.08 V every CMOS inverter on lp or ln trips between 0.49 and 0.56 V
+  at ss_cold whatever its sizing, and one that trips above the undecided level (0.43 V at ss,
+  0.57 V at ff) sets the latch from both sides. After the trip the third cut needed four gates
+  (lnb 45, sb 47, the latch pair 44 and the output inverter 50 ps).
+- Fix: dout is the latch node itself, set from both ends (pulled up through sb, pulled down
+  straight from lpb), so the latch pair and the output inverter leave the path, and dout can't
+  disagree with the stored bit. The input inverters at minimum length load lp and ln less. A
+  5 ohm wire estimate keeps dout apart from the internal node q that the benches initialise.
+- Result: sr_ps 200.7 ps at ss_cold and 169.5 ps at ss_hot (264.5 and 234.1 before), clk_to_q
+  344.0 and 361.7 ps (410.6 and 431.7). The 150 ps budget for sr_ps was not reached on that
+  StrongARM. On daa302c, with notes 25, 26 and 29: sr_ps 128 ps at ss_cold and 113 ps at ss_hot.
+- Candidates dropped (ss_cold, sr_ps): pass devices between lp and ln (395 ps, +/-1 mV lost);
+  a set qualified by a NOR with a high-threshold inverter (332 ps and dout_valid 0, or 421 ps
+  with an output inverter); two input thresholds with qualified stacks (269 to 327 ps); an
+  NMOS follower assist (217); keepers cut by the opposing driver (226); stacks gated by lp and
+  ln (248); wider or longer set devices (232 to 238); a 0.4u holding pair (219); a PMOS
+  comparator front end with a shared tail (194 ps, but dout glitched at ff_hot as the tail to
+  sink ratio drifted); input PMOS 1.6u or wider (a 72 mV glitch or a flipped bit in the
+  undecided cycle at ff_hot). Input PMOS 1.4u kept.
+
+## 28. The latch's operating point (T3, T11)
+latch_block's split_ps at 40 mV against its input common mode, third cut extracted (commit
+ba169a9, `--at vicm=...`); every point resolves +/-1 mV:
+
+| vicm (V) | 0.70 | 0.72 | 0.74 | 0.77 | 0.80 | 0.85 |
+|---|---|---|---|---|---|---|
+| ss_cold | 203.9 | 192.0 | 182.5 | 172.1 | 165.2 | 160.4 |
+| ss_hot | 203.0 | 198.4 | 195.4 | 194.2 | 196.7 | 209.9 |
+
+The input pair's length at the same area (0.585 um2), scratch decks from the same extraction,
+split_ps at 0.72 V: 191.9 / 198.4 ps at L = 0.13 um, 193.4 / 208.6 at 0.15 um, 196.3 / 219.5 at
+0.17 um and 204.1 / 237.3 at 0.2 um (ss_cold / ss_hot). A longer pair is slower at both corners:
+its lower threshold does not make up for the width it loses.
+- Choice: the input common mode stays at 0.72 V and the preamp is not touched. At ss_hot, the
+  corner that binds, the split moves by 4 ps at most between 0.72 and 0.80 V, so raising the
+  preamp's output would spend ff_hot gain for nothing there. The speed came from the redraw and
+  resizing (note 29). After it, split_ps at 0.72 V was 165.3 ps at ss_cold and 167.6 ps at ss_hot.
+
+## 29. Redrawing the StrongARM (T6)
+- The clock stage now sits in two rows (PMOS, then NMOS) under the tail, a column for each gate
+  in chain order, the stretch gate on the axis; ck rises on the axis past the tail to the
+  precharges. The pair and the latch rows are drawn as before, mirror-symmetric. 834 um2 against
+  1074 um2; DRC 0 and LVS matched (`signoff run signoff/strongarm.toml`).
+- Extracted wire capacitance a net, fF (sum of the extraction's capacitors, ss_hot):
+
+| | x | ck | c1 | xd | lp | ln | dn | dp |
+|---|---|---|---|---|---|---|---|---|
+| third cut | 10.42 | 13.57 | 4.50 | 5.65 | 6.26 | 6.35 | 4.43 | 4.40 |
+| redrawn | 6.93 | 11.17 | 7.59 | 6.24 | 5.28 | 5.41 | 4.95 | 4.92 |
+
+- x and ck stay over the 5 fF asked. On ck the drivers' own drain strips take 3.1 fF (PMOS)
+  and 1.7 fF (NMOS), the tail's gate 1.0 fF and the four precharge gates 3.1 fF, so ck holds
+  about 8.9 fF with no spine at all; its 27 um spine adds 2.2 fF (Magic's extraction of the
+  spine cut out of the layout). In scratch decks at ss_hot, halving the wire on ck saved 2.4 ps
+  and on x 3.5 ps, against 16.8 ps for lp and ln, so the layout effort went to lp and ln.
+- Resized with the drawing (scratch decks, split at ss_cold / ss_hot): the stretch gate's PMOS
+  15u (from 10u) and the input pair 5.2u (from 4.5u), both kept; the clock input inverter 1.5
+  times wider (kept); a tail of 12u (kept once ck's edge was faster); the NMOS cross pair 1.5
+  times wider (slower, dropped); a 0.6u PMOS cross pair (2 to 3 ps faster but more memory,
+  dropped); a still wider stretch PMOS or input inverter NMOS (precharge under 240 ps, dropped).
+  The wider pair takes preamp_bw from 2.102 to 2.074 GHz at ss_hot.
+- Failures met: the first compact draw made the wires worse (x 14.6 fF) with the halves spread
+  across the axis and full-width tracks at the 0.6 um pitch, which couple about 0.15 fF/um;
+  LU.b failed with the substrate tie between the well and the clock NMOS row (the cross NMOS
+  row 20.7 um away), so the tie sits between the clock NMOS and the tail; the redraw alone made
+  ss_cold 3 ps slower, since lighter clock wiring shortened the stretch, until the stretch
+  gate's PMOS was widened.
+
+## 30. The residual bench's clock edges and the CI time (T5, T12)
+- Seen: the residual bench was 138 of the 207 CPU-minutes of the CI run of 6c66196, and its time
+  follows its clock edges: 126 measured decisions a sample and 60 to 67 preset edges at tt, 102
+  to 106 s of CPU (`signoff sim ... residual --corner tt --samples 2` on ba169a9).
+- Fix: with the memory under 0.2 mV (note 25) a phase-1 decision takes no preset, so the output
+  latch keeps whatever bit the last decision left (P1_PRESET = -1); the first decision at a new
+  code waits T_CODE instead. The guesses are tighter too: the offset at 31 from a 1 mV step
+  (+/-3.2 mV), bit 0 from the step across the carry, each higher bit from twice the weight
+  below it and the rounding cell from half of bit 0, each +/-0.8 mV. Phase 2 keeps its presets,
+  since they measure latch_memory.
+- Result at tt, samples 1 and 2 (same command, commit 12efa44): 111 measured decisions and 13
+  preset edges, 68.3 and 68.8 s of CPU; residual_mv unchanged (0.2625 and 0.3125 mV), the
+  untrimmed offsets within 0.025 mV and every weight within 0.05 mV of the run with presets. With
+  the third cut's memory a guess misses: at ss_cold (memory 1.15 mV, commit 4f7993a) samples took
+  139 to 146 decisions and one sample read w0 as 0, which is why the presets could go only once
+  the memory was removed. tests/test_residual.py checks that phase 1 gives no preset edge and
+  that phase 2's presets still read the stand-in's memory at the picked code.
+- The late second read (note 24) stays as a guard; no run of the CI run of 5673abf needed it.
+- The CI run of commit 5673abf (`bash .ci/run` on a clean clone, empty HOME, 8 cores, GNU time
+  around it): exit 0, 259 tests, SIGNOFF PASS for signoff/preamp.toml and
+  signoff/scout_slicer.toml, SIGNOFF OPEN for signoff/strongarm.toml (its split row, pending);
+  26 min 12 s wall and 170.9 CPU-minutes (user 10206 s, system 47 s). Every residual run took 111
+  measured decisions and 11 to 17 preset edges, 61.5 to 86.0 s of CPU. Each bench's share, from
+  the times of the files in its run folders (one run a core):
+
+| Bench | Runs | CPU-minutes | Share |
+|---|---|---|---|
+| residual | 80 | 95.4 | 55.8 % |
+| startup | 8 | 33.2 | 19.4 % |
+| halfrate | 5 | 18.6 | 10.9 % |
+| model | 5 | 7.7 | 4.5 % |
+| delay | 5 | 2.9 | 1.7 % |
+| power | 1 | 1.4 | 0.8 % |
+| flow | 1 | 1.3 | 0.8 % |
+| trim, dac_load, headroom, preamp_ac, noise, logic | 26 | 1.3 | 0.8 % |
+| faults (five model runs, five trim runs, one logic run) | 11 | 7.9 | 4.6 % |
+| tests, GDS, the drawn blocks' configurations | | about 1.2 | 0.7 % |
+
+- Within the cap of 180 CPU-minutes by 5 %, which is about the spread that the same simulations
+  showed between two CI runs before (note on the timing of the whole specification). A 2-core
+  machine would need about 171 / 2 = 86 minutes plus the last startup run (about 4.5 minutes),
+  about 90 minutes against CI's 120: an estimate, not run.
 
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
