@@ -48,5 +48,5 @@ XMhp2 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * WIRE LOADS (ESTIMATES)
 Cw_q q vss 1.5f
 Cw_qb qb vss 0.5f
-Rw_dout q dout 5
+Rw_dout q dout 5                      ; dout's wire to the pin; q stays a node of its own
 .ends srlatch

@@ -14,9 +14,8 @@ Runs named below:
   runs the project's tests and ``signoff run`` on every configuration in ``signoff/``. Its
   figures are in README.md, each marked schematic or extraction. Rows that quote the third
   round's failing cases quote the CI run of commit 6c66196 (the third cut of the latch).
-- *crossings*: ``make crossings`` on the working tree of 16:38 UTC (commit 629a4af, StrongARM wire
-  estimates removed), schematic, figures in
-  doc/design-notes.md, note 19.
+- *crossings*: ``make crossings`` on commit 73fa1a8, the preamp and StrongARM extracted, figures
+  in doc/design-notes.md, note 31 (note 19 has the earlier run on the schematic).
 - *tests*: ``make check`` (pytest, tests/).
 - *notes N*: the design note of that number in doc/design-notes.md, which names its runs.
 
@@ -128,7 +127,7 @@ Runs named below:
      - moderate
      - The injection dummies switched one inverter after the series switches: 28.9 mV at ff_hot.
      - Aligned controls isot and isoc from matched two-stage drivers with cross-coupled aligners; NMOS dummies 1.7u.
-     - held_cm_start and held_cm_end at every corner (CI run): 7.5 mV worst at the start (ss_hot), 6.1 mV at the end (ss_cold): met; held bench at the crossings: -2.8 to -9.8 mV.
+     - held_cm_start and held_cm_end at every corner (CI run): 7.5 mV worst at the start (ss_hot), 6.1 mV at the end (ss_cold): met; held bench at the crossings: -2.7 to -8.8 mV.
    * - L6
      - moderate
      - Every bench fed 1.25 Gb/s data; the slicer's job is a 2.5 Gb/s stream sampled at half rate.
@@ -148,7 +147,7 @@ Runs named below:
      - serious
      - A 2.65 GHz output pole with a 4 GHz input pole gives 2.03 GHz at tt and 1.91 GHz at ss_hot.
      - Cascodes remove the pair's Miller capacitance at the input; poles checked at ss_hot with wcs passives.
-     - preamp_bw on the extracted core (CI run): 2.07 GHz worst (ss_hot and ss_cold, extracted preamp), 2.35 GHz at tt: met.
+     - preamp_bw on the extracted core (CI run): 2.07 GHz worst (ss_hot and ss_cold, extracted preamp), 2.35 GHz at tt: met. At the crossing ss, 1.32 V, -40 C: 1.945 GHz, open (crossings, signoff/pending).
    * - L10
      - serious
      - The residual sum left out the dead band and booked the carry's DNL too low: 2.0 to 2.2 mV.

@@ -115,7 +115,9 @@ output latch sets dout in two gates; the StrongARM was redrawn with its clock st
 tail; the residual bench's phase-1 presets went once the memory was gone, which brought the whole
 CI from 207 to 171 CPU-minutes (about 90 minutes on 2 cores, an estimate). A second mismatch
 draw at ss_cold, which no design run used, gave a residual of 0.54 mV and a memory of 0.125 mV
-at worst over 8 samples.
+at worst over 8 samples. The crossings of the ranges, run once outside CI on the extracted core,
+met every row but preamp_bw at ss, 1.32 V and -40 C (1.945 GHz against 2.0, a miss that the third
+cut has too; note 31, signoff/pending).
 
 ## Commands
 

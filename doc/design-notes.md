@@ -843,6 +843,28 @@ its lower threshold does not make up for the width it loses.
   machine would need about 171 / 2 = 86 minutes plus the last startup run (about 4.5 minutes),
   about 90 minutes against CI's 120: an estimate, not run.
 
+## 31. Crossings of the fourth cut
+We ran `make crossings JOBS=6` on commit 73fa1a8 (the circuit of 5673abf), then its last two
+commands by hand after the second stopped on a miss. Unlike note 19, every bench now takes the
+extracted preamp and StrongARM.
+
+| Crossing | gain | bw GHz | range mV | clk_to_q ps | tail margin mV | held start / end mV |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 105 C | 3.184 | 2.683 | 32.33 | 206.8 | 117.9 | -8.0 / -8.3 |
+| ss, 1.32 V, -40 C | 4.325 | 1.945 | 29.25 | 184.5 | 46.2 | -3.2 / -3.6 |
+| ss, 1.32 V, 105 C | 3.926 | 2.005 | 32.77 | 210.3 | 46.1 | -3.2 / -3.4 |
+
+Over the four passive crossings: gain 3.022 (ss_bcs) to 4.773, bw 2.220 to 2.489 GHz, range
+26.34 to 34.23 mV, clk_to_q 131.0 to 316.8 ps, tail margin 34.1 to 126.1 mV, dac_load 22.86 kohm
+at worst, held level -2.7 to -8.8 mV. latch_block resolves +/-1 mV and settles dout in its
+undecided cycle at every crossing; its dout_valid is 0 at ss with 1.32 V and -40 C, as at
+ss_cold (note 26).
+- Missed: preamp_bw 1.945 GHz at ss, 1.32 V and -40 C (limit 2.0). The third cut misses there
+  too on the extraction (1.969 GHz, the same deck on a checkout of ba169a9 with its GDS), so the
+  note 19 figure of 2.173 GHz, taken on the schematic, hid it; the fourth cut's wider StrongARM
+  pair costs the other 1.2 %. The bandwidth at the sign-off corners (2.074 GHz at ss_hot) is
+  met. Not mended in this cut: it stands on signoff/pending.
+
 ## Checks on the schematics
 - Junction areas: the kit's sg13_lv_nmos/pmos compute as, ad, ps and pd from w and ng when they
   are left at 0 (the pre-layout case); read back from the StrongARM's input device in a block
