@@ -12,7 +12,7 @@ outputs, the preamp is cascoded, the latch has a stretched evaluation for 1.08 V
 bench. A real-number model tracks the transistors' delay, the calibration logic has its own
 self-checking bench and goes through the OpenROAD flow, and every planted fault is caught. The
 fourth cut of the latch (a two-gate output latch with a sense pair, the StrongARM redrawn, its
-dn/dp reset strengthened) meets every row of the specification at every corner, and
+dn/dp reset strengthened) meets every row of the specification at the five sign-off corners, and
 signoff/scout_slicer.toml signs off. What stays open, the drawn StrongARM's own split row among
 it, stands in [signoff/pending](signoff/pending) with its figures and reasons. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).

@@ -792,7 +792,10 @@ its lower threshold does not make up for the width it loses.
   times wider (kept); a tail of 12u (kept once ck's edge was faster); the NMOS cross pair 1.5
   times wider (slower, dropped); a 0.6u PMOS cross pair (2 to 3 ps faster but more memory,
   dropped); a still wider stretch PMOS or input inverter NMOS (precharge under 240 ps, dropped).
-  The wider pair takes preamp_bw from 2.102 to 2.074 GHz at ss_hot.
+  The wider pair takes preamp_bw from 2.102 to 2.074 GHz at ss_hot. The StrongARM draws 353 uW
+  at tt (latch_block on daa302c, the 1 um reset of note 26 included), over the 0.3 mW the plan
+  gave it, and the clk pin's load rose from 19.9 to 27.1 fF at tt (datasheet, pin loads); the
+  whole slicer's slicing_power is 1.496 mW against 2.4 (CI run of 5673abf).
 - Failures met: the first compact draw made the wires worse (x 14.6 fF) with the halves spread
   across the axis and full-width tracks at the 0.6 um pitch, which couple about 0.15 fF/um;
   LU.b failed with the substrate tie between the well and the clock NMOS row (the cross NMOS
