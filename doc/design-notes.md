@@ -642,7 +642,7 @@ working tree of commit 66b2c83:
   samples 1 to 7 give the figures of the CI run exactly.
 
 ## 25. The stored bit's memory (T2, T9)
-Notes 25 to 30 belong to the fourth cut of the latch. Their scratch decks are copies of the
+Notes 25 to 31 belong to the fourth cut of the latch. Their scratch decks are copies of the
 residual bench's controller with other parameters: threshold bisections from each stored bit,
 either with the clock pulses of the residual bench (a preset edge, the measured input 250 ps
 later, the measured edge 1750 ps after that, the clock low between) or on a continuous 1.25 GHz
@@ -674,10 +674,10 @@ clock (the preset decision one cycle before the measured one). They are not comm
 | third cut | 224 | |
 | sense pair, PMOS 0.6u / 0.8u | 72 / 56 | 0.8u left 0.10 to 0.35 mV on the residual bench (5 of 6 ss_cold samples over 0.2): its kickback pushed the StrongARM against its choice |
 | sense pair, PMOS 1.2u / 2.4u | 40 / 24 | 1.2u alone lost +/-1 mV at ff_cold; 2.4u flipped the stored bit at ff_hot and was slow (499 ps) |
-| stacked sense PMOS (no precharge current) | 1 mV held | no regeneration at the undecided level |
+| stacked sense PMOS (no precharge current) | +/-0.5 mV held | no regeneration at the undecided level |
 | sense pair at L = 0.3 um | 64 to 88 | no gain |
 | NMOS and PMOS twins, PMOS 1.2u | 4 to 8 | the NMOS twins conduct in the precharge and carried the last bit into the next evaluation: halfrate 10 errors at ss_hot |
-| PMOS twins only, 2.7u, PMOS 1.2u | 12 | adopted |
+| PMOS twins only, 2.7u, PMOS 1.2u | 12 | adopted; the twins are 2.9u beside the fourth cut's 1.4u input PMOS (note 27) |
 
 - Result on ba169a9 with the fix (`signoff sim ... residual --samples 16`): memory_mv 0.05 to
   0.10 mV and residual_mv 0.06 to 0.51 mV at ss_cold, 0 to 0.05 and 0.11 to 0.54 mV at ss_hot;
@@ -723,7 +723,7 @@ clock (the preset decision one cycle before the measured one). They are not comm
   323 ps at ss_hot, limit 400). At ss_cold a +/-1 mV input at the latch now resolves about
   0.9 ns after its edge (dout 0.39 V just before the next edge), and the +/-20 uV cycles leave
   dout at 0.11 to 0.18 V 790 ps after the edge, so latch_block's dout_valid reads 0 there. Both
-  had passed on the earlier cuts through the carried offset. A +/-20 uV input at the latch needs
+  passed on the earlier cuts, where the carried offset favoured the alternating input. A +/-20 uV input at the latch needs
   about ten time constants of regeneration at ss_cold, more than the cycle holds.
 - Open: no committed bench measures the carried offset on a continuous clock (signoff/pending).
 
@@ -732,10 +732,12 @@ Figures from latch_block and the delay bench (`signoff sim`), with the third cut
 extracted (commit ba169a9) unless said.
 - Seen: the worse dout edge took 264 ps after the 300 mV split at ss_cold (sr_ps). Of it, 78 ps
   is the falling StrongARM output reaching 0.25 V (the new trip_ps measure), which the output
-  latch cannot shorten: at 1.08 V every CMOS inverter on lp or ln trips between 0.49 and 0.56 V
-  at ss_cold whatever its sizing, and one that trips above the undecided level (0.43 V at ss,
-  0.57 V at ff) sets the latch from both sides. After the trip the third cut needed four gates
-  (lnb 45, sb 47, the latch pair 44 and the output inverter 50 ps).
+  latch cannot shorten. Only there does lpb or lnb rise far enough to drive the next gate at
+  ss_cold, and an input stage sized to act earlier also acts at the undecided level (0.43 V at
+  ss, 0.57 V at ff) and sets the latch from both sides. A DC sweep put the switching point of
+  every input inverter tried between 0.49 and 0.56 V at ss_cold, so a second, higher threshold
+  could not be had. After the trip the third cut needed four gates (lnb 45, sb 47, the latch pair
+  44 and the output inverter 50 ps).
 - Fix: dout is the latch node itself, set from both ends (pulled up through sb, pulled down
   straight from lpb), so the latch pair and the output inverter leave the path, and dout can't
   disagree with the stored bit. The input inverters at minimum length load lp and ln less. A
