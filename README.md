@@ -118,6 +118,8 @@ draw at ss_cold, which no design run used, gave a residual of 0.54 mV and a memo
 at worst over 8 samples. The crossings of the ranges, run once outside CI on the extracted core,
 met every row but preamp_bw at ss, 1.32 V and -40 C (1.945 GHz against 2.0, a miss that the third
 cut has too; note 31, signoff/pending).
+The CI run of commit 9fceec4 (documents and the pending list changed since) gave every figure of
+this table again, in 26 min 2 s and 170.1 CPU-minutes.
 
 ## Commands
 

@@ -847,6 +847,9 @@ its lower threshold does not make up for the width it loses.
   showed between two CI runs before (note on the timing of the whole specification). A 2-core
   machine would need about 171 / 2 = 86 minutes plus the last startup run (about 4.5 minutes),
   about 90 minutes against CI's 120: an estimate, not run.
+- The CI run of commit 9fceec4 (documents, the pending list and a cell comment changed since
+  5673abf): exit 0, 259 tests, every sign-off figure equal to that of 5673abf; 26 min 2 s wall
+  and 170.1 CPU-minutes.
 
 ## 31. Crossings of the fourth cut
 We ran `make crossings JOBS=6` on commit 73fa1a8 (the circuit of 5673abf), then its last two
