@@ -13,7 +13,7 @@ XMi2p lnb ln vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1
 * Cross-coupled inverters on lpb and lnb turn the small split that an undecided StrongARM leaves
 * at the end of its evaluation into a set or a reset, so the stored bit is not kept inside a dead
 * band. Their PMOS draw current through the input NMOS during the precharge.
-XMbn1 lpb lnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMbn1 lpb lnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; small: the PMOS regenerate up from the low undecided level; this only adds load
 XMbp1 lpb lnb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       ; 2.4u flipped the stored bit on an undecided cycle at ff_hot
 XMbn2 lnb lpb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMbp2 lnb lpb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1

@@ -753,6 +753,9 @@ extracted (commit ba169a9) unless said.
   comparator front end with a shared tail (194 ps, but dout glitched at ff_hot as the tail to
   sink ratio drifted); input PMOS 1.6u or wider (a 72 mV glitch or a flipped bit in the
   undecided cycle at ff_hot). Input PMOS 1.4u kept.
+- Note that the set and reset devices are unequal (0.7u on lnb, 2u on lpb), so lpb carries more
+  gate than lnb. That moved the threshold's centre by about 0.44 mV at ff_hot (scratch bisection
+  on latch_block's circuit), an offset that the trim takes up with the rest.
 
 ## 28. The latch's operating point (T3, T11)
 latch_block's split_ps at 40 mV against its input common mode, third cut extracted (commit
