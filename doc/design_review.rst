@@ -223,3 +223,8 @@ Runs named below:
      - A coarser bisection saves about 10 %; the CI would stay near 208 CPU-minutes.
      - Phase-1 decisions without presets once the memory is under 0.2 mV; weights guessed from the bit below to 0.8 mV; the late read kept as a guard (notes 30).
      - Residual edges a sample (CI run): 111 measured and 11 to 17 preset edges, against 126 and about 65 before; no late read; tests/test_residual.py: pass.
+   * - D1
+     - moderate
+     - Datasheet: no wait before rst_n, residual claimed over every condition, no logic clock in slicing.
+     - Datasheet and README state the 1 us wait, the residual at the calibration's conditions, the divider on clk.
+     - Documents only; no run.

@@ -4,7 +4,7 @@ scout-slicer is a self-calibrating data slicer hard macro for one phase of the h
 of a 2.5 Gb/s optical-link chip, in IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V,
 -40 to 105 C, input common mode 0.8 V, 1.25 GHz clock). At start-up it shorts its inputs and
 trims its own input offset with a 6-bit current DAC, under a SystemVerilog state machine, to
-within 1.5 mV; then it slices.
+within 1.5 mV at the supply and temperature of the calibration; then it slices.
 
 Status: every part of the specification is built. The trim DAC sinks current below the preamp
 outputs, the preamp is cascoded, the latch has a stretched evaluation for 1.08 V, and the core

@@ -5,7 +5,7 @@ of a 2.5 Gb/s optical-link chip, in IHP SG13G2 with sg13_lv devices at 1.2 V. A 
 shorting switches, a resistively loaded NMOS preamplifier, a 6-bit offset-binary current trim DAC,
 a StrongARM latch and an SR output latch make up the analog core. At start-up the calibration
 logic (cal_ctrl) shorts the inputs and searches for the trim code that nulls the input offset.
-It then releases the inputs and stops its own clock, and the macro slices.
+It then releases the inputs and stops the state machine's clock, and the macro slices.
 
 The preamplifier and the StrongARM latch are drawn from the kit's device cells, and every
 transistor figure below comes from a simulation of their extracted layout with the other blocks
@@ -25,9 +25,9 @@ can take most of a cycle, which the synchroniser downstream must allow for.
 | inp, inn | input | differential data from the equalizer, common mode 0.8 V |
 | clk | input | 1.25 GHz CMOS clock; the latch evaluates while clk is high |
 | ibias | input | 20 uA reference current, sunk by the macro |
-| rst_n | input | asynchronous reset, active low; each rising edge starts a calibration |
+| rst_n | input | asynchronous reset, active low; each rising edge starts a calibration; hold low for at least 1 us after vdd and the 20 uA reference are up (step 1 of the calibration sequence) |
 | dout | output | sliced bit, valid after the rising clk edge and held through the precharge |
-| cal_done | output | high once the code is chosen, the inputs released and the logic clock stopped |
+| cal_done | output | high once the code is chosen, the inputs released and the state machine's clock stopped |
 | trim[5:0] | output | the chosen trim code, for read-back in test |
 
 Inside the macro, cal_ctrl drives the analog core (cells/slicer_analog.spice) through five
@@ -56,20 +56,23 @@ and capacitors, fast corners its best case.
 |---|---|---|---|---|---|---|
 | reset | rst_n low | 1 | 0 | 0 | 100000 | stopped, divider held |
 | search | from the first divided cycle after rst_n rises | 1 | 1 | 0 | bit under test | 625 MHz |
-| slicing | after cal_done rises | 0 | 0 | 1 | chosen code | gated off |
+| slicing | after cal_done rises | 0 | 0 | 1 | chosen code | state machine's gated off; divider at 625 MHz |
 
 In reset the series switches stay closed and the shunt switch joins the preamplifier inputs, so
 the inputs follow the common mode of the equalizer. During the search the series switches open,
 which keeps upstream data away from the joined inputs while they hold that common mode. In
-slicing mode the calibration logic draws no clock.
+slicing mode the clock gate stops the state machine's clock. The divider and the reset
+synchroniser stay on clk, and their power is not in slicing_power.
 
 ## Calibration sequence
 
 The logic runs on clk divided by two (625 MHz, a 1.6 ns cycle). rst_n is synchronised on the
 undivided clock, then the sequence is:
 
-1. One divided cycle opens the series switches (iso = 1). The reset code 100000 already has bit 5
-   set.
+1. Hold rst_n low for at least 1 us after vdd and the 20 uA reference are up. The reference
+   charges about 18 pF at the ibias pin (Pin loads), and a calibration that starts before it
+   settles picks a wrong code. After rst_n rises, one divided cycle opens the series switches
+   (iso = 1). The reset code 100000 already has bit 5 set.
 2. For each bit from 5 down to 0, the bit is set and the logic waits 4 cycles for the DAC and
    preamplifier to settle and for the two-flop synchroniser on dout to fill. It then takes 7
    decisions. When 4 or more of them say that the trimmed offset is above zero, the bit is
@@ -80,6 +83,10 @@ undivided clock, then the sequence is:
 The search ends at the largest code whose trimmed offset is at most zero, and the rounding cell
 then centres the residual within a step. cal_done rises 68 divided cycles (108.8 ns) after rst_n
 rises. A new reset at any time, also during the search or after cal_done, restarts the sequence.
+
+The code is held until the next reset. The offset and the trim step move with temperature and
+supply, and a held code can then leave more than 1.5 mV, so a rising edge of rst_n recalibrates
+after such a change.
 
 ## Pin loads
 
