@@ -119,7 +119,10 @@ at worst over 8 samples. The crossings of the ranges, run once outside CI on the
 met every row but preamp_bw at ss, 1.32 V and -40 C (1.945 GHz against 2.0, a miss that the third
 cut has too; note 31, signoff/pending).
 The CI run of commit 9fceec4 (documents and the pending list changed since) gave every figure of
-this table again, in 26 min 2 s and 170.1 CPU-minutes.
+this table again, in 26 min 2 s and 170.1 CPU-minutes. Two CI runs of commit d782c9a (documents
+changed) on another 8-core machine gave every figure again, in 38 min 20 s and 240.7
+CPU-minutes, then 33 min 46 s and 222.5: over the 150 CPU-minutes that CI allows (note 30,
+signoff/pending).
 
 ## Commands
 

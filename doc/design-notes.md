@@ -853,6 +853,31 @@ its lower threshold does not make up for the width it loses.
 - The CI run of commit 9fceec4 (documents, the pending list and a cell comment changed since
   5673abf): exit 0, 259 tests, every sign-off figure equal to that of 5673abf; 26 min 2 s wall
   and 170.1 CPU-minutes.
+- Two CI runs of commit d782c9a (documents changed since 1e7a1db) on another 8-core machine
+  (Xeon at 2.60 GHz), each on a clean clone with an empty HOME: exit 0, 259 tests, every
+  sign-off figure equal to that of 5673abf; 38 min 20 s wall and 240.7 CPU-minutes (bash's time,
+  user 14442 s, system 72 s), then 33 min 46 s and 222.5 CPU-minutes (GNU time, user 13280 s,
+  system 70 s). Both miss the 150 CPU-minutes that CI allows on 8 cores, as 5673abf's 170.9
+  did; on 2 cores they come to about 111 to 120 minutes plus the last startup run, at or over
+  CI's 120 (an estimate, not run). Residual tt samples 1 and 2 run alone on the same machine
+  (`signoff sim ... residual --corner tt --samples 2`): 73 s of CPU a sample, against 84.6 s on
+  average in the second CI run with eight runs at once. Each bench's share in the second run,
+  from its run folders' first and last file times (these sum to 227.8 minutes of run time):
+
+| Bench | Runs | Minutes | Share |
+|---|---|---|---|
+| residual | 80 | 112.8 | 49.5 % |
+| startup | 8 | 49.6 | 21.8 % |
+| halfrate | 5 | 29.8 | 13.1 % |
+| faults (trim DAC unit length, 8 runs; bits linear, 8; polarity, 2) | 18 | 16.0 | 7.0 % |
+| model | 5 | 9.8 | 4.3 % |
+| delay | 5 | 4.0 | 1.7 % |
+| flow | 1 | 2.1 | 0.9 % |
+| power | 1 | 1.8 | 0.8 % |
+| trim, dac_load, headroom, preamp_ac, noise, logic | 26 | 1.9 | 0.8 % |
+
+  Against 5673abf's split, residual grew 18 %, startup 49 % and halfrate 60 %. Nothing was cut
+  here; the CPU time stands on signoff/pending (ci_cpu_time).
 
 ## 31. Crossings of the fourth cut
 We ran `make crossings JOBS=6` on commit 73fa1a8 (the circuit of 5673abf), then its last two
